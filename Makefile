@@ -1,0 +1,46 @@
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON ?= python3
+BENCH ?= ota
+CORNER ?= tt
+
+.PHONY: all netlists main bench zero-code test pytest signoff clean
+
+all: netlists logic-vvp
+
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) -N $(@F) $<
+	@grep -q '^\.subckt $*' $@
+
+include mk/logic.mk
+
+# whole core at the typical corner, printing its SNDR
+main: all
+	signoff sim signoff/liamash.toml sine --corner tt
+
+# one bench at one corner while designing
+bench: all
+	signoff sim signoff/liamash.toml $(BENCH) --corner $(CORNER)
+
+# zero code of the test mode (tm = 01), recorded in the datasheet
+zero-code: all
+	signoff sim benches/extra.toml zerocode --corner $(CORNER)
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,53 @@
+liamash testmode: whole core with its logic, tm changed to 10 once after reset
+.include "$ROOT/spice/liamash_core.spice"
+.include "$ROOT/spice/liamash_logic_io.spice"
+.model liamash_logic_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/liamash_logic.vvp"] delay=400p
+
+* 8 MHz clock; tm goes to 10 after 24 clocks and holds for 312
+.param period=125n
+
+* supplies, the logic's apart
+vdd vdd 0 pwl(0 0 1u {vdd})
+vddd vddd 0 {vdd}
+
+* references from an external buffer with its decoupling
+vrefp vrefp_src 0 {vrefp}
+rrefp vrefp_src vrefp 20
+crefp vrefp 0 100p
+vrefn vrefn_src 0 {vrefn}
+rrefn vrefn_src vrefn 20
+crefn vrefn 0 100p
+vcm vcm_src 0 {vcm}
+rvcm vcm_src vcm 20
+cvcm vcm 0 100p
+
+* input pins at common mode, unused in this mode
+vinp inp_src 0 {vcm}
+vinn inn_src 0 {vcm}
+rinp inp_src inp 500
+rinn inn_src inn 500
+
+vclk clk_src 0 pulse(0 {vdd} {period} 200p 200p {period / 2 - 200p} {period})
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 {8 * period} 0 {8 * period + 1n} {vdd})
+rrst rst_src rst_n 1k
+vtm1 tm1_src 0 pwl(0 0 {24.3 * period} 0 {24.3 * period + 1n} {vdd})
+rtm1 tm1_src tm1 1k
+rtm0 tm0 0 1k
+
+xcore vdd 0 inp inn vrefp vrefn vcm clk sel_in sel_zero sel_fs4 y1 t1 t2 t3 liamash_core
+xlogic vddd 0 clk rst_n tm1 tm0 y1 t1 t2 t3 y1_out y2_out1 y2_out0 sel_in sel_zero sel_fs4
++ tdo tvalid liamash_logic_io
+
+.control
+set num_threads=1
+save v(clk) v(tdo) v(tvalid)
+tran 200p 42u
+let clk = v(clk)
+let tdo = v(tdo)
+let tvalid = v(tvalid)
+set wr_singlescale
+set wr_vecnames
+wrdata testmode.txt clk tdo tvalid
+.endc
+.end

@@ -1,0 +1,58 @@
+* liamash_int1: stage-1 integrator, g1 = Cs1/Ci1 = 0.25
+* Cu1 = 250 fF is an 11.03 um square of cap_mim_m3_1: Cs1 is one unit, Ci1 four
+* the MIM bottom plate (c1) of Cs1 is on the switched node, that of Ci1 on the output
+
+.subckt liamash_int1 vdd vss inp inn vrefp vrefn vcm ibias y1 y1b
++ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db v1p v1n
+
+* amplifier
+xota vdd vss sump sumn v1p v1n vcm ibias phi1 phi1b phi2 phi2b liamash_ota
+
+* dac select, y1 = 1 puts vrefp on side p; y1b is not needed
+xdac vdd vss phi2d phi2db y1 selp selpb seln selnb liamash_dacdrv
+
+* The switches that sit near 0.9 V (input, vcm and summing node) have their
+* wells on vcm: with the well on vdd their pmos does not conduct at ss_cold.
+* The summing-node switch is three gates in parallel because the summing
+* node drops to about 0.78 V at the start of phi2, where only the nmos works.
+
+* side p
+xinp topp inp phi1d phi1db vcm vss liamash_tg
+xrefpp topp vrefp selp selpb vdd vss liamash_tg
+xrefnp topp vrefn seln selnb vdd vss liamash_tg
+xcs1p topp botp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcmp botp vcm phi1 phi1b vcm vss liamash_tg
+xsum1p botp sumn phi2 phi2b vcm vss liamash_tg
+xsum2p botp sumn phi2 phi2b vcm vss liamash_tg
+xsum3p botp sumn phi2 phi2b vcm vss liamash_tg
+xci1p sumn v1p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xci2p sumn v1p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xci3p sumn v1p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xci4p sumn v1p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+
+* side n
+xinn topn inn phi1d phi1db vcm vss liamash_tg
+xrefpn topn vrefn selp selpb vdd vss liamash_tg
+xrefnn topn vrefp seln selnb vdd vss liamash_tg
+xcs1n topn botn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcmn botn vcm phi1 phi1b vcm vss liamash_tg
+xsum1n botn sump phi2 phi2b vcm vss liamash_tg
+xsum2n botn sump phi2 phi2b vcm vss liamash_tg
+xsum3n botn sump phi2 phi2b vcm vss liamash_tg
+xci1n sump v1n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xci2n sump v1n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xci3n sump v1n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xci4n sump v1n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+
+* wire loads
+cwsump sump vss 5f
+cwsumn sumn vss 5f
+cwtopp topp vss 3f
+cwtopn topn vss 3f
+cwbotp botp vss 3f
+cwbotn botn vss 3f
+cwselp selp vss 3f
+cwseln seln vss 3f
+cwselpb selpb vss 3f
+cwselnb selnb vss 3f
+.ends liamash_int1

@@ -1,0 +1,69 @@
+* liamash_int2: stage-2 integrator, a = 2, b = 0.5, c = 0.5 on Ci2 = 250 fF
+* Cu2 = 41.7 fF is a 4.42 um square of cap_mim_m3_1: Ca 12, Cb 3, Cc 3 x 1, Ci2 6 units
+* the MIM top plate (c0) faces the summing node, the met3 bottom plate the driven side
+
+.subckt liamash_int2 vdd vss v1p v1n vrefp vrefn vcm ibias y1 y1b t1 t2 t3
++ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db v2p v2n
+
+* amplifier, two thirds of the stage-1 bias from ibias
+xota vdd vss sump sumn v2p v2n vcm ibias phi1 phi1b phi2 phi2b liamash_ota
+
+* integration caps
+xci2p sumn v2p sky130_fd_pr__cap_mim_m3_1 w=4.42 l=4.42 m=6
+xci2n sump v2n sky130_fd_pr__cap_mim_m3_1 w=4.42 l=4.42 m=6
+
+* summing-side plates of Ca, Cb and Cc share one node a side
+* switches near 0.9 V have their wells on vcm, as in stage 1
+xshare1p sharep vcm phi1 phi1b vcm vss liamash_tg
+xshare2p sharep sumn phi2 phi2b vcm vss liamash_tg
+xshare1n sharen vcm phi1 phi1b vcm vss liamash_tg
+xshare2n sharen sump phi2 phi2b vcm vss liamash_tg
+
+* Ca samples v1 in phi1 and returns to vcm in phi2
+xcap sharep capt sky130_fd_pr__cap_mim_m3_1 w=4.42 l=4.42 m=12
+xcan sharen cant sky130_fd_pr__cap_mim_m3_1 w=4.42 l=4.42 m=12
+xca1p capt v1p phi1d phi1db vcm vss liamash_tg
+xca2p capt vcm phi2d phi2db vcm vss liamash_tg
+xca1n cant v1n phi1d phi1db vcm vss liamash_tg
+xca2n cant vcm phi2d phi2db vcm vss liamash_tg
+
+* Cb, the DAC of y1
+xcbp sharep cbpt sky130_fd_pr__cap_mim_m3_1 w=4.42 l=4.42 m=3
+xcbn sharen cbnt sky130_fd_pr__cap_mim_m3_1 w=4.42 l=4.42 m=3
+xdrvb vdd vss phi2d phi2db y1 bselp bselpb bseln bselnb liamash_dacdrv
+xcb0p cbpt vcm phi1d phi1db vcm vss liamash_tg
+xcbhp cbpt vrefp bselp bselpb vdd vss liamash_tg
+xcblp cbpt vrefn bseln bselnb vdd vss liamash_tg
+xcb0n cbnt vcm phi1d phi1db vcm vss liamash_tg
+xcbhn cbnt vrefn bselp bselpb vdd vss liamash_tg
+xcbln cbnt vrefp bseln bselnb vdd vss liamash_tg
+
+* Cc, one element a thermometer bit
+xcc1 vdd vss vrefp vrefn vcm phi1d phi1db phi2d phi2db t1 sharep sharen liamash_int2_element
+xcc2 vdd vss vrefp vrefn vcm phi1d phi1db phi2d phi2db t2 sharep sharen liamash_int2_element
+xcc3 vdd vss vrefp vrefn vcm phi1d phi1db phi2d phi2db t3 sharep sharen liamash_int2_element
+
+* wire loads
+cwsp sump vss 5f
+cwsn sumn vss 5f
+cwbp sharep vss 8f
+cwbn sharen vss 8f
+cwap capt vss 3f
+cwan cant vss 3f
+cwcp cbpt vss 2f
+cwcn cbnt vss 2f
+.ends liamash_int2
+
+.subckt liamash_int2_element vdd vss vrefp vrefn vcm phi1d phi1db phi2d phi2db bit sharep sharen
+xdrv vdd vss phi2d phi2db bit selp selpb seln selnb liamash_dacdrv
+xccp sharep topp sky130_fd_pr__cap_mim_m3_1 w=4.42 l=4.42
+xccn sharen topn sky130_fd_pr__cap_mim_m3_1 w=4.42 l=4.42
+xc0p topp vcm phi1d phi1db vcm vss liamash_tg
+xchp topp vrefp selp selpb vdd vss liamash_tg
+xclp topp vrefn seln selnb vdd vss liamash_tg
+xc0n topn vcm phi1d phi1db vcm vss liamash_tg
+xchn topn vrefn selp selpb vdd vss liamash_tg
+xcln topn vrefp seln selnb vdd vss liamash_tg
+cwtp topp vss 2f
+cwtn topn vss 2f
+.ends liamash_int2_element
