@@ -29,7 +29,7 @@ bench: all
 
 # zero code of the test mode (tm = 01), recorded in the datasheet
 zero-code: all
-	signoff sim benches/extra.toml zerocode --corner $(CORNER)
+	signoff sim signoff/liamash.toml testmode --corner $(CORNER) --at tm_code=1 --out build/signoff/zero-code
 
 test: pytest signoff
 

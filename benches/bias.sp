@@ -22,11 +22,10 @@ save v(vdd_fast) v(vdd_slow) vfast#branch vsense1_fast#branch vsense2_fast#branc
 tran 5n 130u 0 50n
 
 * ibias1 copies the reference branch 1:1, so half of its 5 uA design value marks a running core.
+* the post script takes the worse ramp as startup_us
 * each time is the first sample that meets its condition, found as a minimum: a condition never met gives 1 s
 let half = 2.5e-6
 let last = length(time) - 1
-let worst = 0
-
 foreach ramp fast slow
   let level = 0.9 * v(vdd_$ramp)[last]
   let t90 = vecmin(time + (v(vdd_$ramp) lt level))
@@ -36,11 +35,7 @@ foreach ramp fast slow
     let delay = 1000
   end
   echo "startup_us_$ramp = $&delay"
-  if delay gt worst
-    let worst = delay
-  end
 end
-echo "startup_us = $&worst"
 
 let ibias1_ua = i(vsense1_fast)[last] * 1e6
 let ibias2_ua = i(vsense2_fast)[last] * 1e6

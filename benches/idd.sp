@@ -41,8 +41,9 @@ ct3 t3 0 5f
 
 .control
 set num_threads=1
+rusage time
 save vdd#branch vrefp#branch vrefn#branch vcm#branch
-tran 200p 6.01u
+tran 1n 6.01u 0 5n
 meas tran supply_avg avg vdd#branch from=2u to=6u
 meas tran vrefp_avg avg vrefp#branch from=2u to=6u
 meas tran vrefn_avg avg vrefn#branch from=2u to=6u
@@ -55,5 +56,6 @@ echo "supply_ua = $&supply_ua"
 echo "vrefp_ua = $&vrefp_ua"
 echo "vrefn_ua = $&vrefn_ua"
 echo "vcm_ua = $&vcm_ua"
+rusage time
 .endc
 .end

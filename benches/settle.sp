@@ -4,10 +4,10 @@ liamash settle: stage-1 integrator, largest step, end of phi2 against a held phi
 
 .param period=125n steps=2
 
-* Stage 1 as it sits in the core: bias, clock generator and its comparator,
-* references from an external buffer with its decoupling.
-.subckt settle_stage vdd vss clk inp_src inn_src refp_src refn_src vcm_src y1 y1b
-+ v1p v1n vrefp vrefn vcm ibias2 clkc phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db
+* Stage 1 as it sits in the core: bias, clock generator, the stage-1
+* comparator, stage 2 on v1 and the flash comparators on clkc, references
+* from an external buffer with its decoupling.
+.subckt settle_stage vdd vss clk inp_src inn_src refp_src refn_src vcm_src y1 y1b v1p v1n
 xbias vdd vss ibias1 ibias2 liamash_bias
 xclock vdd vss clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db clkc liamash_clockgen
 rrefp refp_src vrefp 20
@@ -18,11 +18,27 @@ rvcm vcm_src vcm 20
 cvcm vcm vss 100p
 rinp inp_src inp 1k
 rinn inn_src inn 1k
+
 xint1 vdd vss inp inn vrefp vrefn vcm ibias1 y1 y1b
 + phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db v1p v1n liamash_int1
 xcmp1 vdd vss v1p v1n vcm vcm clkc q1 q1b liamash_comparator
+
+* stage 2 holds a middle code
+vt1 t1 vss {vdd}
+vt2 t2 vss 0
+vt3 t3 vss 0
+xint2 vdd vss v1p v1n vrefp vrefn vcm ibias2 y1 y1b t1 t2 t3
++ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db v2p v2n liamash_int2
+vtaplo taplo vss {vcm - 0.1}
+vtaphi taphi vss {vcm + 0.1}
+xflash1 vdd vss v2p v2n taphi taplo clkc f1 f1b liamash_comparator
+xflash2 vdd vss v2p v2n vcm vcm clkc f2 f2b liamash_comparator
+xflash3 vdd vss v2p v2n taplo taphi clkc f3 f3b liamash_comparator
+
 cwv1p v1p vss 10f
 cwv1n v1n vss 10f
+cwv2p v2p vss 10f
+cwv2n v2n vss 10f
 cwq q1 vss 5f
 cwqb q1b vss 5f
 .ends settle_stage
@@ -58,37 +74,22 @@ vclkb clkb_src 0 pwl(0 {vdd}
 rclka clka_src clka 1k
 rclkb clkb_src clkb 1k
 
-* copy a, loaded as in the core: stage 2 on v1 and the flash comparators on clkc
-xa vdd 0 clka inp_src inn_src refp_src refn_src vcm_src y1_a y1b_a v1pa v1na vrefpa vrefna vcma ibias2a
-+ clkca phi1a phi1ba phi1da phi1dba phi2a phi2ba phi2da phi2dba settle_stage
-vt1 t1 0 {vdd}
-vt2 t2 0 0
-vt3 t3 0 0
-xint2 vdd 0 v1pa v1na vrefpa vrefna vcma ibias2a y1_a y1b_a t1 t2 t3
-+ phi1a phi1ba phi1da phi1dba phi2a phi2ba phi2da phi2dba v2p v2n liamash_int2
-vtaplo taplo 0 {vcm - 0.1}
-vtaphi taphi 0 {vcm + 0.1}
-xflash1 vdd 0 v2p v2n taphi taplo clkca f1 f1b liamash_comparator
-xflash2 vdd 0 v2p v2n vcma vcma clkca f2 f2b liamash_comparator
-xflash3 vdd 0 v2p v2n taplo taphi clkca f3 f3b liamash_comparator
-cwv2p v2p 0 10f
-cwv2n v2n 0 10f
-
-* copy b gives the settled value; stage 2 does not load v1 in phi2
-xb vdd 0 clkb inp_src inn_src refp_src refn_src vcm_src y1_b y1b_b v1pb v1nb vrefp_b vrefn_b vcm_b ibias2_b
-+ clkc_b phi1_b phi1b_b phi1d_b phi1db_b phi2_b phi2b_b phi2d_b phi2db_b settle_stage
-xload2 ibias2_b ibias2_b 0 0 sky130_fd_pr__nfet_01v8 l=1 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* copy b repeats copy a up to the step, so both see the same clock edges
+xa vdd 0 clka inp_src inn_src refp_src refn_src vcm_src y1_a y1b_a v1pa v1na settle_stage
+xb vdd 0 clkb inp_src inn_src refp_src refn_src vcm_src y1_b y1b_b v1pb v1nb settle_stage
 
 * The common-mode feedback and the summing nodes have no dc path, so the
 * operating point starts them where the loops hold them.
-.ic v(v1pa)=0.9 v(v1na)=0.9 v(v1pb)=0.9 v(v1nb)=0.9 v(v2p)=0.9 v(v2n)=0.9
+.ic v(v1pa)=0.9 v(v1na)=0.9 v(v1pb)=0.9 v(v1nb)=0.9
++ v(xa.v2p)=0.9 v(xa.v2n)=0.9 v(xb.v2p)=0.9 v(xb.v2n)=0.9
 + v(xa.xint1.sump)=0.9 v(xa.xint1.sumn)=0.9 v(xb.xint1.sump)=0.9 v(xb.xint1.sumn)=0.9
-+ v(xint2.sump)=0.9 v(xint2.sumn)=0.9
-+ v(xa.xint1.xota.vctrl)=0.87 v(xb.xint1.xota.vctrl)=0.87 v(xint2.xota.vctrl)=0.87
++ v(xa.xint2.sump)=0.9 v(xa.xint2.sumn)=0.9 v(xb.xint2.sump)=0.9 v(xb.xint2.sumn)=0.9
++ v(xa.xint1.xota.vctrl)=0.95 v(xb.xint1.xota.vctrl)=0.95
++ v(xa.xint2.xota.vctrl)=0.95 v(xb.xint2.xota.vctrl)=0.95
 
 .control
 set num_threads=1
-save vdd v1pa v1na v1pb v1nb phi2a phi2da
+save vdd v1pa v1na v1pb v1nb xa.phi2 xa.phi2d
 tran 0.5n 630n
 let vh = v(vdd)[0] / 2
 let va = v(v1pa) - v(v1na)
@@ -100,8 +101,8 @@ let phi2_fall = -1
 let v_start = -1
 let v_end = -1
 let v_held = -1
-meas tran phi2d_rise when v(phi2da)=$&vh rise=1 td=312n
-meas tran phi2_fall when v(phi2a)=$&vh fall=1 td=374n
+meas tran phi2d_rise when v(xa.phi2d)=$&vh rise=1 td=312n
+meas tran phi2_fall when v(xa.phi2)=$&vh fall=1 td=374n
 
 * read 0.5 ns ahead of the falling gate, whose edge couples into v1
 let t_read = phi2_fall - 0.5n

@@ -1,11 +1,12 @@
-liamash sine: whole core with its logic, -3 dBFS tone, 5 cycles in 1024 clocks
+liamash sine: whole core with its logic, -3 dBFS tone, 5 cycles in 512 clocks
 .include "$ROOT/spice/liamash_core.spice"
 .include "$ROOT/spice/liamash_logic_io.spice"
 .model liamash_logic_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/liamash_logic.vvp"] delay=400p
 
-* 8 MHz clock; the record starts after 24 start-up and 16 flush clocks (--flush 40)
+* 8 MHz clock; the record starts after 8 start-up and 16 flush clocks (--flush 24)
+* 512 clocks rather than 1024 because the logic's co-simulation doubles the cost of a clock
 .param period=125n
-.param fin={5 / (1024 * period)}
+.param fin={5 / (512 * period)}
 .param amplitude={0.5 * 0.6 * 10 ** (-3 / 20)}
 
 * supplies, the logic's apart
@@ -42,8 +43,9 @@ xlogic vddd 0 clk rst_n tm1 tm0 y1 t1 t2 t3 y1_out y2_out1 y2_out0 sel_in sel_ze
 
 .control
 set num_threads=1
+rusage time
 save v(clk) v(y1_out) v(y2_out1) v(y2_out0)
-tran 200p 133.3u
+tran 1n 67.3u 0 5n
 let clk = v(clk)
 let y1_out = v(y1_out)
 let y2_out1 = v(y2_out1)
@@ -51,5 +53,6 @@ let y2_out0 = v(y2_out0)
 set wr_singlescale
 set wr_vecnames
 wrdata sine.txt clk y1_out y2_out1 y2_out0
+rusage time
 .endc
 .end

@@ -33,26 +33,25 @@ C {capa.sym} 400 0 0 0 {name=C1 m=1 value=3f lvs_ignore=open}
 C {lab_pin.sym} 400 -30 0 0 {name=l9 lab=tail}
 C {lab_pin.sym} 400 30 0 0 {name=l10 lab=vss}
 T {input pair} -60 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M1 L=2.25 W=40 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M1 L=3.3 W=60 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l11 lab=fold1}
 C {lab_pin.sym} -20 300 0 0 {name=l12 lab=inp}
 C {lab_pin.sym} 20 330 0 0 {name=l13 lab=tail}
 C {lab_pin.sym} 20 300 0 0 {name=l14 lab=vss}
-T {W*L 90 um2 for offset} -60 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=M2 L=2.25 W=40 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W*L 200 um2 for offset} -60 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=M2 L=3.3 W=60 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 270 0 0 {name=l15 lab=fold2}
 C {lab_pin.sym} 180 300 0 0 {name=l16 lab=inn}
 C {lab_pin.sym} 220 330 0 0 {name=l17 lab=tail}
 C {lab_pin.sym} 220 300 0 0 {name=l18 lab=vss}
-T {W*L 90 um2 for offset} 140 345 0 0 0.2 0.2 {}
 T {folding sources and pmos cascodes} -60 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MP1 L=4 W=48 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MP1 L=6 W=64 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 630 0 0 {name=l19 lab=fold1}
 C {lab_pin.sym} -20 600 0 0 {name=l20 lab=vbp}
 C {lab_pin.sym} 20 570 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 20 600 0 0 {name=l22 lab=vdd}
-T {W*L 192 um2 for offset} -60 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=MP2 L=4 W=48 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W*L 384 um2 for offset} -60 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=MP2 L=6 W=64 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 630 0 0 {name=l23 lab=fold2}
 C {lab_pin.sym} 180 600 0 0 {name=l24 lab=vbp}
 C {lab_pin.sym} 220 570 0 0 {name=l25 lab=vdd}
@@ -86,13 +85,13 @@ C {lab_pin.sym} 220 870 0 0 {name=l43 lab=outp}
 C {lab_pin.sym} 180 900 0 0 {name=l44 lab=vcn}
 C {lab_pin.sym} 220 930 0 0 {name=l45 lab=sink2}
 C {lab_pin.sym} 220 900 0 0 {name=l46 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=MS1 L=4 W=1.5 nf=1 mult=6 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=MS1 L=6 W=1.5 nf=1 mult=6 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 870 0 0 {name=l47 lab=sink1}
 C {lab_pin.sym} 380 900 0 0 {name=l48 lab=vctrl}
 C {lab_pin.sym} 420 930 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 420 900 0 0 {name=l50 lab=vss}
-T {6 units, W*L 36 um2 for offset} 340 945 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=MS2 L=4 W=1.5 nf=1 mult=6 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {6 units, W*L 54 um2 for offset} 340 945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=MS2 L=6 W=1.5 nf=1 mult=6 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 870 0 0 {name=l51 lab=sink2}
 C {lab_pin.sym} 580 900 0 0 {name=l52 lab=vctrl}
 C {lab_pin.sym} 620 930 0 0 {name=l53 lab=vss}
@@ -109,7 +108,7 @@ C {lab_pin.sym} 20 1170 0 0 {name=l59 lab=vbp}
 C {lab_pin.sym} -20 1200 0 0 {name=l60 lab=ibias}
 C {lab_pin.sym} 20 1230 0 0 {name=l61 lab=vss}
 C {lab_pin.sym} 20 1200 0 0 {name=l62 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1200 0 0 {name=MB2 L=4 W=4.4 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1200 0 0 {name=MB2 L=6 W=5.9 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1230 0 0 {name=l63 lab=vbp}
 C {lab_pin.sym} 180 1200 0 0 {name=l64 lab=vbp}
 C {lab_pin.sym} 220 1170 0 0 {name=l65 lab=vdd}
@@ -126,7 +125,7 @@ C {lab_pin.sym} 580 1200 0 0 {name=l72 lab=vcp}
 C {lab_pin.sym} 620 1170 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 620 1200 0 0 {name=l74 lab=vdd}
 T {L=6: 0.3 V to 0.45 V over the sources} 540 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MB5 L=4 W=2.2 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MB5 L=6 W=2.95 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1230 0 0 {name=l75 lab=vcn}
 C {lab_pin.sym} 780 1200 0 0 {name=l76 lab=vbp}
 C {lab_pin.sym} 820 1170 0 0 {name=l77 lab=vdd}
@@ -137,12 +136,12 @@ C {lab_pin.sym} 980 1200 0 0 {name=l80 lab=vcn}
 C {lab_pin.sym} 1020 1230 0 0 {name=l81 lab=vss}
 C {lab_pin.sym} 1020 1200 0 0 {name=l82 lab=vss}
 T {L=20: about 0.4 V over the sinks} 940 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=MB7 L=4 W=4.4 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=MB7 L=6 W=5.9 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1230 0 0 {name=l83 lab=vbref}
 C {lab_pin.sym} 1180 1200 0 0 {name=l84 lab=vbp}
 C {lab_pin.sym} 1220 1170 0 0 {name=l85 lab=vdd}
 C {lab_pin.sym} 1220 1200 0 0 {name=l86 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1200 0 0 {name=MB8 L=4 W=1.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1200 0 0 {name=MB8 L=6 W=1.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 1170 0 0 {name=l87 lab=vbref}
 C {lab_pin.sym} 1380 1200 0 0 {name=l88 lab=vbref}
 C {lab_pin.sym} 1420 1230 0 0 {name=l89 lab=vss}
@@ -162,18 +161,18 @@ C {capa.sym} 600 1500 0 0 {name=C9 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 600 1470 0 0 {name=l97 lab=vbref}
 C {lab_pin.sym} 600 1530 0 0 {name=l98 lab=vss}
 T {switched-capacitor cmfb: sense caps, refresh in phi2, share in phi1} -60 1680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=CC1 model=cap_mim_m3_1 W=6.92 L=6.92 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=CC1 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1770 0 0 {name=l99 lab=vctrl}
 C {lab_pin.sym} 0 1830 0 0 {name=l100 lab=outp}
-T {100 fF} -60 1845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1800 0 0 {name=CC2 model=cap_mim_m3_1 W=6.92 L=6.92 MF=1 spiceprefix=X}
+T {200 fF, 0.3 of the sink gate load} -60 1845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1800 0 0 {name=CC2 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 1770 0 0 {name=l101 lab=vctrl}
 C {lab_pin.sym} 200 1830 0 0 {name=l102 lab=outn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1800 0 0 {name=CS1 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1800 0 0 {name=CS1 model=cap_mim_m3_1 W=6.92 L=6.92 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 1770 0 0 {name=l103 lab=share3}
 C {lab_pin.sym} 400 1830 0 0 {name=l104 lab=share1}
-T {50 fF} 340 1845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1800 0 0 {name=CS2 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+T {100 fF} 340 1845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1800 0 0 {name=CS2 model=cap_mim_m3_1 W=6.92 L=6.92 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 1770 0 0 {name=l105 lab=share4}
 C {lab_pin.sym} 600 1830 0 0 {name=l106 lab=share2}
 C {capa.sym} 800 1800 0 0 {name=C10 m=1 value=5f lvs_ignore=open}

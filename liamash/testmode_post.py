@@ -2,9 +2,18 @@ import argparse
 import os
 import sys
 
-from liamash import testcode, waves
+from liamash import testcode, waves, worst
 
 IDEAL_CODE = 192
+
+
+def read_mode(log):
+    """The tm code that the deck applied, as it printed it; only mode 10 has a gain error."""
+    with open(log) as handle:
+        figures = worst.read_figures(handle)
+    if len(figures.get("tm_code", [])) != 1:
+        raise ValueError(f"{log}: no single tm_code line")
+    return round(figures["tm_code"][0])
 
 
 def main(argv=None):
@@ -21,11 +30,13 @@ def main(argv=None):
         tdo = waves.logic_levels(table["time"], table["tdo"], edges, vdd)
         tvalid = waves.logic_levels(table["time"], table["tvalid"], edges, vdd)
         code = testcode.read_code(tdo, tvalid)
+        mode = read_mode(os.path.join(folder, "run.log"))
     except (OSError, ValueError) as error:
         sys.exit(f"testmode_post: {error}")
 
     print(f"code = {code}")
-    print(f"gain_error_pct = {100.0 * (code - args.ideal) / args.ideal:.3f}")
+    if mode == 2:
+        print(f"gain_error_pct = {100.0 * (code - args.ideal) / args.ideal:.3f}")
 
 
 if __name__ == "__main__":

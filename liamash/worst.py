@@ -1,4 +1,5 @@
 import argparse
+import os
 import re
 import sys
 
@@ -32,7 +33,8 @@ def main(argv=None):
     parser.add_argument("rule", nargs="+", help="name=min:figure,figure,... or name=max:...")
     args = parser.parse_args(argv)
 
-    with open(args.log) as handle:
+    log = os.path.join(os.environ.get("SIGNOFF_DIR", ""), args.log)
+    with open(log) as handle:
         figures = read_figures(handle)
     for rule in args.rule:
         name, _, spec = rule.partition("=")
@@ -40,7 +42,7 @@ def main(argv=None):
         values = []
         for part in parts.split(","):
             if part not in figures:
-                sys.exit(f"worst: figure {part} missing from {args.log}")
+                sys.exit(f"worst: figure {part} missing from {log}")
             values.extend(figures[part])
         print(f"{name} = {pick_worst(values, sense):.6g}")
 

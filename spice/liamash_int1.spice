@@ -13,7 +13,7 @@ xdac vdd vss phi2d phi2db y1 selp selpb seln selnb liamash_dacdrv
 
 * The switches that sit near 0.9 V (input, vcm and summing node) have their
 * wells on vcm: with the well on vdd their pmos does not conduct at ss_cold.
-* The summing-node switch is three gates in parallel because the summing
+* The summing-node switch is two gates in parallel because the summing
 * node drops to about 0.78 V at the start of phi2, where only the nmos works.
 
 * side p
@@ -24,7 +24,6 @@ xcs1p topp botp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcmp botp vcm phi1 phi1b vcm vss liamash_tg
 xsum1p botp sumn phi2 phi2b vcm vss liamash_tg
 xsum2p botp sumn phi2 phi2b vcm vss liamash_tg
-xsum3p botp sumn phi2 phi2b vcm vss liamash_tg
 xci1p sumn v1p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xci2p sumn v1p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xci3p sumn v1p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
@@ -38,7 +37,6 @@ xcs1n topn botn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcmn botn vcm phi1 phi1b vcm vss liamash_tg
 xsum1n botn sump phi2 phi2b vcm vss liamash_tg
 xsum2n botn sump phi2 phi2b vcm vss liamash_tg
-xsum3n botn sump phi2 phi2b vcm vss liamash_tg
 xci1n sump v1n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xci2n sump v1n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xci3n sump v1n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03

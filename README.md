@@ -25,7 +25,52 @@ returns a serial gain-check code to a production tester.
   y1, t1..t3 --[ logic, SystemVerilog ]-- y1_out, y2_out[1:0], tdo, tvalid
 ```
 
-RESULTS
+The two streams leave the block raw: y1 from the stage-1 comparator and the 2-bit code of the
+flash, registered by the test-mode logic on the falling clock edge. They are recombined as
+Y = z^-1 Y1 + (1 - z^-1) Y2, which cancels the stage-1 error and leaves the flash error shaped by
+(1 - z^-1)^2. In units of FS/3 the logic computes 3Y[n] = 6 y1[n-1] - 3 + 2 (y2[n] - y2[n-1]).
+
+## Results
+
+This is the first cut on transistors. Every figure below is from the schematic netlists (leaf
+cells from xschem with junction areas and estimated wire loads, no layout), at the typical corner
+tt (1.8 V, 27 C) unless the table says otherwise, and names the run that made it.
+
+RESULT_TABLE
+
+## Blocks
+
+| cell | form | contents |
+|---|---|---|
+| liamash_ota | xschem | folded cascode, NMOS input pair, switched-capacitor CMFB; every current mirrors ibias |
+| liamash_tg | xschem | transmission gate |
+| liamash_dacdrv | xschem | routes one DAC element to vrefp or vrefn during phi2d |
+| liamash_comparator | xschem | StrongARM with a signal and a reference pair, reset on every node, SR latch |
+| liamash_clockgen | xschem | non-overlapping two-phase generator with delayed phases and the comparator clock |
+| liamash_bias | xschem | self-biased cascode constant-gm bias on res_high_po, with start-up |
+| liamash_ladder | xschem | 24 res_high_po units from vrefn to vrefp, MIM on the flash taps |
+| liamash_int1 | SPICE | stage 1: OTA1, Cs1 = 250 fF, Ci1 = 1 pF, input and DAC switches |
+| liamash_int2 | SPICE | stage 2: OTA2 at two thirds of the bias, Ca, Cb, Cc, Ci2 on 41.7 fF units |
+| liamash_core | SPICE | both integrators, four comparators, ladder, clock generator, bias, input mux |
+| liamash_logic | SystemVerilog | tm synchronizer, test-mode sequence, recombination, selects, registered streams |
+| liamash_logic_io | SPICE | the logic in ngspice through d_cosim and Icarus, each output through two inverters |
+
+The core ports are vdd, vss, inp, inn, vrefp, vrefn, vcm, clk, sel_in, sel_zero, sel_fs4, y1, t1,
+t2 and t3. The reference (vrefp 1.2 V, vrefn 0.6 V, vcm 0.9 V) and the clock come from outside.
+
+## Test mode
+
+| tm[1:0] | input | output |
+|---|---|---|
+| 00, 11 | pins inp, inn | streams only |
+| 01 | both inputs at vcm | zero code, ideally 0 |
+| 10 | +FS/4 ladder taps (0.15 V differential) | gain code, ideally 256 x 3 / 4 = 192 |
+
+After tm changes to 01 or 10 (two synchronizing flops) the logic waits 16 flush clocks, sums 3Y
+over 256 clocks into a 16-bit two's complement register, and shifts it out on tdo, MSB first,
+over 16 clocks with tvalid high. tdo and tvalid change on the falling clock edge and are read on
+the rising edge. The sequence repeats while tm holds, so a tester changes tm only after tvalid
+falls. The tester's gain is (code at 10 minus code at 01) / 192.
 
 ## Use
 
