@@ -19,6 +19,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=bitb}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=bit}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
+T {two gate pairs, off the critical edge} -60 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MI2 L=0.15 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 30 0 0 {name=l5 lab=bitb}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=bit}
@@ -44,6 +45,7 @@ C {lab_pin.sym} 420 330 0 0 {name=l19 lab=selpb}
 C {lab_pin.sym} 380 300 0 0 {name=l20 lab=phi2d}
 C {lab_pin.sym} 420 270 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 420 300 0 0 {name=l22 lab=vdd}
+T {rises while the dac is off} 340 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=M4 L=0.15 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 330 0 0 {name=l23 lab=selpb}
 C {lab_pin.sym} 580 300 0 0 {name=l24 lab=bit}
@@ -58,6 +60,7 @@ C {lab_pin.sym} 20 570 0 0 {name=l29 lab=selp}
 C {lab_pin.sym} -20 600 0 0 {name=l30 lab=phi2db}
 C {lab_pin.sym} 20 630 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 20 600 0 0 {name=l32 lab=vss}
+T {turns the gates off at phi2d fall} -60 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=M6 L=0.15 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 570 0 0 {name=l33 lab=selp}
 C {lab_pin.sym} 180 600 0 0 {name=l34 lab=bitb}
@@ -94,6 +97,7 @@ C {lab_pin.sym} 420 930 0 0 {name=l55 lab=selnb}
 C {lab_pin.sym} 380 900 0 0 {name=l56 lab=phi2d}
 C {lab_pin.sym} 420 870 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 420 900 0 0 {name=l58 lab=vdd}
+T {rises while the dac is off} 340 945 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 900 0 0 {name=M12 L=0.15 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 930 0 0 {name=l59 lab=selnb}
 C {lab_pin.sym} 580 900 0 0 {name=l60 lab=bitb}
@@ -108,6 +112,7 @@ C {lab_pin.sym} 20 1170 0 0 {name=l65 lab=seln}
 C {lab_pin.sym} -20 1200 0 0 {name=l66 lab=phi2db}
 C {lab_pin.sym} 20 1230 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 20 1200 0 0 {name=l68 lab=vss}
+T {turns the gates off at phi2d fall} -60 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1200 0 0 {name=M14 L=0.15 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1170 0 0 {name=l69 lab=seln}
 C {lab_pin.sym} 180 1200 0 0 {name=l70 lab=bit}

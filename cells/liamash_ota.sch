@@ -80,6 +80,7 @@ C {lab_pin.sym} 20 870 0 0 {name=l39 lab=outn}
 C {lab_pin.sym} -20 900 0 0 {name=l40 lab=vcn}
 C {lab_pin.sym} 20 930 0 0 {name=l41 lab=sink1}
 C {lab_pin.sym} 20 900 0 0 {name=l42 lab=vss}
+T {L=0.5 for gain, Vdsat 0.1 V} -60 945 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 900 0 0 {name=MN2 L=0.5 W=10 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 870 0 0 {name=l43 lab=outp}
 C {lab_pin.sym} 180 900 0 0 {name=l44 lab=vcn}
@@ -108,6 +109,7 @@ C {lab_pin.sym} 20 1170 0 0 {name=l59 lab=vbp}
 C {lab_pin.sym} -20 1200 0 0 {name=l60 lab=ibias}
 C {lab_pin.sym} 20 1230 0 0 {name=l61 lab=vss}
 C {lab_pin.sym} 20 1200 0 0 {name=l62 lab=vss}
+T {copy of MB0} -60 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1200 0 0 {name=MB2 L=6 W=5.9 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1230 0 0 {name=l63 lab=vbp}
 C {lab_pin.sym} 180 1200 0 0 {name=l64 lab=vbp}
@@ -119,28 +121,31 @@ C {lab_pin.sym} 420 1170 0 0 {name=l67 lab=vcp}
 C {lab_pin.sym} 380 1200 0 0 {name=l68 lab=ibias}
 C {lab_pin.sym} 420 1230 0 0 {name=l69 lab=vss}
 C {lab_pin.sym} 420 1200 0 0 {name=l70 lab=vss}
+T {half of MB0} 340 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=MB4 L=6 W=1.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1230 0 0 {name=l71 lab=vcp}
 C {lab_pin.sym} 580 1200 0 0 {name=l72 lab=vcp}
 C {lab_pin.sym} 620 1170 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 620 1200 0 0 {name=l74 lab=vdd}
-T {L=6: 0.3 V to 0.45 V over the sources} 540 1245 0 0 0.2 0.2 {}
+T {L=6: 0.27 V to 0.47 V over the sources} 540 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MB5 L=6 W=2.95 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1230 0 0 {name=l75 lab=vcn}
 C {lab_pin.sym} 780 1200 0 0 {name=l76 lab=vbp}
 C {lab_pin.sym} 820 1170 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} 820 1200 0 0 {name=l78 lab=vdd}
+T {half of MB2} 740 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=MB6 L=20 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1170 0 0 {name=l79 lab=vcn}
 C {lab_pin.sym} 980 1200 0 0 {name=l80 lab=vcn}
 C {lab_pin.sym} 1020 1230 0 0 {name=l81 lab=vss}
 C {lab_pin.sym} 1020 1200 0 0 {name=l82 lab=vss}
-T {L=20: about 0.4 V over the sinks} 940 1245 0 0 0.2 0.2 {}
+T {L=20: 0.32 V to 0.54 V over the sinks} 940 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=MB7 L=6 W=5.9 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1230 0 0 {name=l83 lab=vbref}
 C {lab_pin.sym} 1180 1200 0 0 {name=l84 lab=vbp}
 C {lab_pin.sym} 1220 1170 0 0 {name=l85 lab=vdd}
 C {lab_pin.sym} 1220 1200 0 0 {name=l86 lab=vdd}
+T {copy of MB2} 1140 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1200 0 0 {name=MB8 L=6 W=1.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 1170 0 0 {name=l87 lab=vbref}
 C {lab_pin.sym} 1380 1200 0 0 {name=l88 lab=vbref}
@@ -164,7 +169,7 @@ T {switched-capacitor cmfb: sense caps, refresh in phi2, share in phi1} -60 1680
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=CC1 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1770 0 0 {name=l99 lab=vctrl}
 C {lab_pin.sym} 0 1830 0 0 {name=l100 lab=outp}
-T {200 fF, 0.3 of the sink gate load} -60 1845 0 0 0.2 0.2 {}
+T {200 fF against 600 fF of sink gates} -60 1845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1800 0 0 {name=CC2 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 1770 0 0 {name=l101 lab=vctrl}
 C {lab_pin.sym} 200 1830 0 0 {name=l102 lab=outn}
@@ -184,6 +189,7 @@ C {lab_pin.sym} 20 2070 0 0 {name=l109 lab=share1}
 C {lab_pin.sym} -20 2100 0 0 {name=l110 lab=phi2}
 C {lab_pin.sym} 20 2130 0 0 {name=l111 lab=vcm}
 C {lab_pin.sym} 20 2100 0 0 {name=l112 lab=vss}
+T {small: the refresh may take several clocks} -60 2145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 2100 0 0 {name=MW2 L=0.15 W=4 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 2130 0 0 {name=l113 lab=share1}
 C {lab_pin.sym} 180 2100 0 0 {name=l114 lab=phi2b}

@@ -35,7 +35,8 @@ test that covers it now, or the pending entry that will.
      - serious
      - Seconds a clock measured at tt and ss_cold and recorded; testmode runs tm = 10 alone; no job
        over 25 minutes, with saved nodes and step control before any record is shortened.
-     - CPU figures and CI wall time in the README
+     - CPU figures and CI wall time in the README; still open, because the logic's co-simulation
+       more than doubles the cost of a clock and the sine record was cut to 512 clocks
    * - 4
      - Each side of the folded cascode slews with half the tail, the summing-node feedthrough
        first drags the output the wrong way, and the constant-gm bias loses a third of its current
@@ -49,7 +50,7 @@ test that covers it now, or the pending entry that will.
      - serious
      - Periodic Hann window, signal bin +-1, DC bins 0 and 1, an odd number of tone cycles.
      - tests/test_spectrum.py on the ideal loop equations (about 70 dB windowed, 48 dB without);
-       function rows
+       function rows, whose record has 5 cycles in 512 clocks for CPU time
    * - 6
      - A testmode record of 288 clocks a mode ends before the last code bit.
      - serious
@@ -76,6 +77,7 @@ test that covers it now, or the pending entry that will.
      - The stage-2 amplifier runs at two thirds of the bias with a lighter load, so its common-mode
        loop can have about 30 degrees where OTA1 has 45, and the SNDR record would hide it.
      - serious
-     - The ota bench probes OTA2 in its own phi1 and phi2 networks with its own bias, and the phase
-       margin figures are the worst of both amplifiers.
-     - ota_phase_margin and cmfb_phase_margin rows (ota bench)
+     - The ota bench must probe OTA2 in its own phi1 and phi2 networks with its own bias, and the
+       phase margin figures must be the worst of both amplifiers.
+     - not built yet: the ota bench is unfinished, so ota_phase_margin and cmfb_phase_margin stand
+       in signoff/pending

@@ -1,0 +1,312 @@
+liamash ota: stage-1 and stage-2 amplifiers in their integrator networks
+.include "$ROOT/spice/liamash_int1.spice"
+
+* The bias block delivers about two thirds of its current at the slow corner,
+* the only one at 1.62 V, so the amplifiers are checked at that current there.
+.param islow = {vdd < 1.7 ? 0.67 : 1}
+.param ibias1 = {5u * islow} ibias2 = {3.33u * islow}
+
+* ac injections, one kind a run
+.param vdm=0 idm=0 icm=0 hold=1e-18
+
+.option reltol=1e-5 vntol=1e-9
+
+vdd vdd 0 {vdd}
+vcm vcm 0 {vcm}
+vrefp vrefp 0 {vrefp}
+vrefn vrefn 0 {vrefn}
+vtaplo taplo 0 {vcm - 0.1}
+vtaphi taphi 0 {vcm + 0.1}
+
+* static phases, phi1 state (a) and phi2 state (b)
+vhigh high 0 {vdd}
+rp1a high phi1_a 1k
+rp1ba 0 phi1b_a 1k
+rp1da high phi1d_a 1k
+rp1dba 0 phi1db_a 1k
+rp2a 0 phi2_a 1k
+rp2ba high phi2b_a 1k
+rp2da 0 phi2d_a 1k
+rp2dba high phi2db_a 1k
+rclkca high clkc_a 1k
+rp1b 0 phi1_b 1k
+rp1bb high phi1b_b 1k
+rp1db 0 phi1d_b 1k
+rp1dbb high phi1db_b 1k
+rp2b high phi2_b 1k
+rp2bb 0 phi2b_b 1k
+rp2db high phi2d_b 1k
+rp2dbb 0 phi2db_b 1k
+rclkcb 0 clkc_b 1k
+
+* Loop probe: the summing nodes reach the amplifier inputs through a series
+* source (voltage injection) and take a shunt current (current injection).
+* The common-mode loop closes inside the amplifier, so it is opened at the
+* control node xota.vctrl by the hold capacitor instead. Large inductors give
+* the summing nodes and the control node their dc levels.
+.subckt loop_probe sumn sump inn inp outp outn vctrl vbref vss
+vprobep inp xp dc 0 ac {vdm / 2}
+vproben inn xn dc 0 ac {-vdm / 2}
+vsensep xp sump 0
+vsensen xn sumn 0
+iinjp vss xp dc 0 ac {idm / 2}
+iinjn vss xn dc 0 ac {-idm / 2}
+icmp vss outp dc 0 ac {icm / 2}
+icmn vss outn dc 0 ac {icm / 2}
+ldcp outp sumn 1e9
+ldcn outn sump 1e9
+ecmfb servo vss vol='v(vbref) + 10 * ((v(outp) + v(outn)) / 2 - vcm)'
+ldcc servo vctrl 1e9
+chold vctrl vss {hold}
+.ends loop_probe
+
+* stage 1: Cs1, Ci1 and the switches of liamash_int1, dac at y1 = 0,
+* loaded by its comparator, Ca of stage 2 through its switches, and wiring
+.subckt stage1_loop vdd vss vcm vrefp vrefn ibias phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db clkc
+xota vdd vss inp inn outp outn vcm ibias phi1 phi1b phi2 phi2b liamash_ota
+xprobe sumn sump inn inp outp outn xota.vctrl xota.vbref vss loop_probe
+xdac vdd vss phi2d phi2db vss selp selpb seln selnb liamash_dacdrv
+xinp topp vcm phi1d phi1db vcm vss liamash_tg
+xrefpp topp vrefp selp selpb vdd vss liamash_tg
+xrefnp topp vrefn seln selnb vdd vss liamash_tg
+xcs1p topp botp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcmp botp vcm phi1 phi1b vcm vss liamash_tg
+xsum1p botp sumn phi2 phi2b vcm vss liamash_tg
+xsum2p botp sumn phi2 phi2b vcm vss liamash_tg
+xci1p sumn outp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 m=4
+xinn topn vcm phi1d phi1db vcm vss liamash_tg
+xrefpn topn vrefn selp selpb vdd vss liamash_tg
+xrefnn topn vrefp seln selnb vdd vss liamash_tg
+xcs1n topn botn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcmn botn vcm phi1 phi1b vcm vss liamash_tg
+xsum1n botn sump phi2 phi2b vcm vss liamash_tg
+xsum2n botn sump phi2 phi2b vcm vss liamash_tg
+xci1n sump outn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 m=4
+cwsump sump vss 5f
+cwsumn sumn vss 5f
+cwtopp topp vss 3f
+cwtopn topn vss 3f
+cwbotp botp vss 3f
+cwbotn botn vss 3f
+xcmp1 vdd vss outp outn vcm vcm clkc q1 q1b liamash_comparator
+cwq q1 vss 5f
+cwqb q1b vss 5f
+xca1p capt outp phi1d phi1db vdd vss liamash_tg
+xca2p capt vcm phi2d phi2db vdd vss liamash_tg
+xcap sharep capt sky130_fd_pr__cap_mim_m3_1 w=4.42 l=4.42 m=12
+xsh1p sharep vcm phi1 phi1b vdd vss liamash_tg
+xca1n cant outn phi1d phi1db vdd vss liamash_tg
+xca2n cant vcm phi2d phi2db vdd vss liamash_tg
+xcan sharen cant sky130_fd_pr__cap_mim_m3_1 w=4.42 l=4.42 m=12
+xsh1n sharen vcm phi1 phi1b vdd vss liamash_tg
+cwv1p outp vss 10f
+cwv1n outn vss 10f
+.ends stage1_loop
+
+* stage 2: Ci2 = 6 Cu2, summing node on Ca + Cb + Cc = 18 Cu2 in phi2,
+* loaded by the three flash comparators and wiring
+.subckt stage2_loop vdd vss vcm vrefp vrefn taplo taphi ibias phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db clkc
+xota vdd vss inp inn outp outn vcm ibias phi1 phi1b phi2 phi2b liamash_ota
+xprobe sumn sump inn inp outp outn xota.vctrl xota.vbref vss loop_probe
+xci2p sumn outp sky130_fd_pr__cap_mim_m3_1 w=4.42 l=4.42 m=6
+xci2n sump outn sky130_fd_pr__cap_mim_m3_1 w=4.42 l=4.42 m=6
+xsh1p sharep vcm phi1 phi1b vdd vss liamash_tg
+xsh2p sharep sumn phi2 phi2b vdd vss liamash_tg
+xsh1n sharen vcm phi1 phi1b vdd vss liamash_tg
+xsh2n sharen sump phi2 phi2b vdd vss liamash_tg
+xcap sharep capt sky130_fd_pr__cap_mim_m3_1 w=4.42 l=4.42 m=12
+xca1p capt vcm phi1d phi1db vdd vss liamash_tg
+xca2p capt vcm phi2d phi2db vdd vss liamash_tg
+xcbp sharep cbpt sky130_fd_pr__cap_mim_m3_1 w=4.42 l=4.42 m=6
+xcb1p cbpt vcm phi1d phi1db vdd vss liamash_tg
+xcb2p cbpt vrefn phi2d phi2db vdd vss liamash_tg
+xcan sharen cant sky130_fd_pr__cap_mim_m3_1 w=4.42 l=4.42 m=12
+xca1n cant vcm phi1d phi1db vdd vss liamash_tg
+xca2n cant vcm phi2d phi2db vdd vss liamash_tg
+xcbn sharen cbnt sky130_fd_pr__cap_mim_m3_1 w=4.42 l=4.42 m=6
+xcb1n cbnt vcm phi1d phi1db vdd vss liamash_tg
+xcb2n cbnt vrefp phi2d phi2db vdd vss liamash_tg
+cwsump sump vss 5f
+cwsumn sumn vss 5f
+cwsharep sharep vss 8f
+cwsharen sharen vss 8f
+xflash1 vdd vss outp outn taphi taplo clkc f1 f1b liamash_comparator
+xflash2 vdd vss outp outn vcm vcm clkc f2 f2b liamash_comparator
+xflash3 vdd vss outp outn taplo taphi clkc f3 f3b liamash_comparator
+cwv2p outp vss 10f
+cwv2n outn vss 10f
+.ends stage2_loop
+
+ib1a vdd ib1a {ibias1}
+ib1b vdd ib1b {ibias1}
+ib2a vdd ib2a {ibias2}
+ib2b vdd ib2b {ibias2}
+xs1a vdd 0 vcm vrefp vrefn ib1a phi1_a phi1b_a phi1d_a phi1db_a phi2_a phi2b_a phi2d_a phi2db_a clkc_a stage1_loop
+xs1b vdd 0 vcm vrefp vrefn ib1b phi1_b phi1b_b phi1d_b phi1db_b phi2_b phi2b_b phi2d_b phi2db_b clkc_b stage1_loop
+xs2a vdd 0 vcm vrefp vrefn taplo taphi ib2a phi1_a phi1b_a phi1d_a phi1db_a phi2_a phi2b_a phi2d_a phi2db_a clkc_a stage2_loop
+xs2b vdd 0 vcm vrefp vrefn taplo taphi ib2b phi1_b phi1b_b phi1d_b phi1db_b phi2_b phi2b_b phi2d_b phi2db_b clkc_b stage2_loop
+
+* Transconductance, tail and supply current: each amplifier alone with its
+* outputs held at vcm and its control node on the replica gate voltage.
+vdd1 vdd1 0 {vdd}
+vdd2 vdd2 0 {vdd}
+ibg1 vdd ibg1 {ibias1}
+ibg2 vdd ibg2 {ibias2}
+vdiff diff 0 0
+bginp ginp 0 v = {vcm} + v(diff) / 2
+bginn ginn 0 v = {vcm} - v(diff) / 2
+bg2p g2p 0 v = {vcm}
+bg2n g2n 0 v = {vcm}
+voutp goutp 0 {vcm}
+voutn goutn 0 {vcm}
+vout2p g2outp 0 {vcm}
+vout2n g2outn 0 {vcm}
+xg1 vdd1 0 ginp ginn goutp goutn vcm ibg1 phi1_a phi1b_a phi2_a phi2b_a liamash_ota
+xg2 vdd2 0 g2p g2n g2outp g2outn vcm ibg2 phi1_a phi1b_a phi2_a phi2b_a liamash_ota
+egctrl1 xg1.vctrl 0 vol='v(xg1.vbref)'
+egctrl2 xg2.vctrl 0 vol='v(xg2.vbref)'
+
+* Dc gain: stage 1 integrates to v1 = +0.1 V and -0.1 V and holds each for
+* three clocks with the dac at zero; the gain is the change of v1 over the
+* change of the summing-node difference at the end of phi2.
+.param period=125n
+vclk clk_src 0 pulse({vdd} 0 {period / 2} 200p 200p {period / 2 - 200p} {period})
+rclk clk_src clk 1k
+xclock vdd 0 clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db clkc liamash_clockgen
+ibt vdd ibt {ibias1}
+bxp xp_src 0 v = {vcm} + v(x) / 2
+bxn xn_src 0 v = {vcm} - v(x) / 2
+vx x 0 pwl(0 0 {period + 5n} 0 {period + 5.2n} 0.4 {2 * period + 5n} 0.4 {2 * period + 5.2n} 0
++ {5 * period + 5n} 0 {5 * period + 5.2n} -0.8 {6 * period + 5n} -0.8 {6 * period + 5.2n} 0)
+rxp xp_src xp 1k
+rxn xn_src xn 1k
+rry y1_src 0 1k
+rryb y1b_src vdd 1k
+xint1 vdd 0 xp xn vcm vcm vcm ibt y1_src y1b_src
++ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db v1p v1n liamash_int1
+xcmpt vdd 0 v1p v1n vcm vcm clkc qt qtb liamash_comparator
+cwv1p v1p 0 10f
+cwv1n v1n 0 10f
+cwqt qt 0 5f
+cwqtb qtb 0 5f
+.ic v(v1p)=0.9 v(v1n)=0.9 v(xint1.sump)=0.9 v(xint1.sumn)=0.9 v(xint1.xota.vctrl)=0.95
+
+.control
+set num_threads=1
+save vdd v1p v1n phi2 xint1.sump xint1.sumn
+
+* dc gain from the transient, clocks 4 and 8
+tran 0.5n 1.13u
+let vh = v(vdd)[0] / 2
+let v1 = v(v1p) - v(v1n)
+let err = v(xint1.sump) - v(xint1.sumn)
+let t_a = -1
+let t_b = -1
+meas tran t_a when v(phi2)=$&vh fall=1 td=620n
+meas tran t_b when v(phi2)=$&vh fall=1 td=1120n
+let t_a_read = t_a - 0.5n
+let t_b_read = t_b - 0.5n
+meas tran v1_a find v1 at=$&t_a_read
+meas tran v1_b find v1 at=$&t_b_read
+meas tran err_a find err at=$&t_a_read
+meas tran err_b find err at=$&t_b_read
+let gain = (v1_a - v1_b) / (err_a - err_b)
+let dc_gain = db(gain)
+set gain_ok = 1
+if t_a < 620n or t_b < 1120n or v1_a < 0.08 or v1_b > -0.08
+  set gain_ok = 0
+end
+
+* transconductance and tail from a differential sweep
+save all
+dc vdiff -0.3 0.3 0.002
+let iout = i(voutp) - i(voutn)
+let gmv = deriv(iout)
+meas dc gm find gmv at=0
+meas dc iout_hi find iout at=0.3
+meas dc iout_lo find iout at=-0.3
+meas dc idd1 find i(vdd1) at=0
+meas dc idd2 find i(vdd2) at=0
+let gm_us = 1e6 * gm
+let tail_ua = 1e6 * (iout_hi - iout_lo) / 2
+let idd1_ua = -1e6 * idd1
+let idd2_ua = -1e6 * idd2
+
+* loop gains: differential by double injection, common mode from the
+* output impedance with the control node free and held
+alterparam vdm=1
+reset
+ac dec 20 10k 3g
+alterparam vdm=0
+alterparam idm=1
+reset
+ac dec 20 10k 3g
+alterparam idm=0
+alterparam icm=1
+reset
+ac dec 20 10k 3g
+alterparam hold=1
+reset
+ac dec 20 10k 3g
+
+set names = ( xs1a xs1b xs2a xs2b )
+let pm = vector(4)
+let pmcm = vector(4)
+let ugf = vector(4)
+let k = 0
+set loops_ok = 1
+foreach n $names
+  let tv = -(ac1.v($n.xprobe.xp) - ac1.v($n.xprobe.xn)) / (ac1.v($n.inp) - ac1.v($n.inn))
+  let ti = -(ac2.i(v.$n.xprobe.vsensep) - ac2.i(v.$n.xprobe.vsensen)) / (ac2.i(v.$n.xprobe.vprobep) - ac2.i(v.$n.xprobe.vproben))
+  let t = (tv * ti - 1) / (tv + ti + 2)
+  let tdb = db(t)
+  let tph = 180 / pi * cph(t)
+  let f0 = -1
+  let p0 = -1
+  meas ac f0 when tdb=0 fall=1
+  meas ac p0 find tph at=$&f0
+  let zcl = (ac3.v($n.outp) + ac3.v($n.outn)) / 2
+  let zol = (ac4.v($n.outp) + ac4.v($n.outn)) / 2
+  let tcm = zol / zcl - 1
+  let tcmdb = db(tcm)
+  let tcmph = 180 / pi * cph(tcm)
+  let fc = -1
+  let pc = -1
+  meas ac fc when tcmdb=0 fall=1
+  meas ac pc find tcmph at=$&fc
+  if f0 < 0 or fc < 0
+    set loops_ok = 0
+  end
+  let pm[k] = 180 + p0
+  let pmcm[k] = 180 + pc
+  let ugf[k] = f0 / 1e6
+  let k = k + 1
+end
+
+* a: phi1 state, b: phi2 state
+let ota1_pm = min(pm[0], pm[1])
+let ota2_pm = min(pm[2], pm[3])
+let ota1_pmcm = min(pmcm[0], pmcm[1])
+let ota2_pmcm = min(pmcm[2], pmcm[3])
+let pm_worst = vecmin(pm)
+let pmcm_worst = vecmin(pmcm)
+let ugf_phi2 = ugf[1]
+if $gain_ok = 0 or $loops_ok = 0
+  echo "error: a gain level or a loop crossing was not found"
+else
+  echo "dc_gain_db = $&dc_gain"
+  echo "phase_margin_deg = $&pm_worst"
+  echo "cmfb_phase_margin_deg = $&pmcm_worst"
+  echo "ota1_phase_margin_deg = $&ota1_pm"
+  echo "ota1_cmfb_phase_margin_deg = $&ota1_pmcm"
+  echo "ota2_phase_margin_deg = $&ota2_pm"
+  echo "ota2_cmfb_phase_margin_deg = $&ota2_pmcm"
+  echo "ugf_mhz = $&ugf_phi2"
+  echo "gm_us = $&gm_us"
+  echo "tail_ua = $&tail_ua"
+  echo "ota1_idd_ua = $&idd1_ua"
+  echo "ota2_idd_ua = $&idd2_ua"
+end
+print pm pmcm ugf
+.endc
+.end
