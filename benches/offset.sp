@@ -5,7 +5,7 @@ liamash offset: stage-1 integrator at zero input, output drift over 32 clocks
 
 vdd vdd 0 {vdd}
 
-* input and both references at vcm: every clock moves v1 by g1 times the offset
+* input and both references at vcm, so every clock moves v1 by g1 times the offset
 vcm vcm_src 0 {vcm}
 rrefp vcm_src vrefp 20
 crefp vrefp 0 100p

@@ -9,7 +9,7 @@ liamash ota: stage-1 and stage-2 amplifiers in their integrator networks
 * ac injections, one kind a run
 .param vdm=0 idm=0 icm=0 hold=1e-18
 
-.option reltol=1e-5 vntol=1e-9
+.option reltol=1e-4
 
 vdd vdd 0 {vdd}
 vcm vcm 0 {vcm}
@@ -42,8 +42,9 @@ rclkcb 0 clkc_b 1k
 * Loop probe: the summing nodes reach the amplifier inputs through a series
 * source (voltage injection) and take a shunt current (current injection).
 * The common-mode loop closes inside the amplifier, so it is opened at the
-* control node xota.vctrl by the hold capacitor instead. Large inductors give
-* the summing nodes and the control node their dc levels.
+* control node xota.vctrl by the hold capacitor instead. 1 Gohm resistors give
+* the summing nodes and the control node their dc levels; above 10 kHz they
+* load the loops by less than 2 %.
 .subckt loop_probe sumn sump inn inp outp outn vctrl vbref vss
 vprobep inp xp dc 0 ac {vdm / 2}
 vproben inn xn dc 0 ac {-vdm / 2}
@@ -53,10 +54,10 @@ iinjp vss xp dc 0 ac {idm / 2}
 iinjn vss xn dc 0 ac {-idm / 2}
 icmp vss outp dc 0 ac {icm / 2}
 icmn vss outn dc 0 ac {icm / 2}
-ldcp outp sumn 1e9
-ldcn outn sump 1e9
+rdcp outp sumn 1g
+rdcn outn sump 1g
 ecmfb servo vss vol='v(vbref) + 10 * ((v(outp) + v(outn)) / 2 - vcm)'
-ldcc servo vctrl 1e9
+rdcc servo vctrl 1g
 chold vctrl vss {hold}
 .ends loop_probe
 
@@ -147,16 +148,19 @@ xs2a vdd 0 vcm vrefp vrefn taplo taphi ib2a phi1_a phi1b_a phi1d_a phi1db_a phi2
 xs2b vdd 0 vcm vrefp vrefn taplo taphi ib2b phi1_b phi1b_b phi1d_b phi1db_b phi2_b phi2b_b phi2d_b phi2db_b clkc_b stage2_loop
 
 * Transconductance, tail and supply current: each amplifier alone with its
-* outputs held at vcm and its control node on the replica gate voltage.
+* outputs held at vcm and its control node on the replica gate voltage. The
+* input difference swings to +-0.3 V during the transient to steer the tail.
 vdd1 vdd1 0 {vdd}
 vdd2 vdd2 0 {vdd}
 ibg1 vdd ibg1 {ibias1}
 ibg2 vdd ibg2 {ibias2}
-vdiff diff 0 0
-bginp ginp 0 v = {vcm} + v(diff) / 2
-bginn ginn 0 v = {vcm} - v(diff) / 2
-bg2p g2p 0 v = {vcm}
-bg2n g2n 0 v = {vcm}
+vdiff diff 0 pwl(0 0 200n 0 250n 0.3 450n 0.3 500n -0.3 700n -0.3 750n 0) ac {vdm}
+bginp ginp_src 0 v = {vcm} + v(diff) / 2
+bginn ginn_src 0 v = {vcm} - v(diff) / 2
+rginp ginp_src ginp 1k
+rginn ginn_src ginn 1k
+rg2p vcm g2p 1k
+rg2n vcm g2n 1k
 voutp goutp 0 {vcm}
 voutn goutn 0 {vcm}
 vout2p g2outp 0 {vcm}
@@ -180,9 +184,9 @@ vx x 0 pwl(0 0 {period + 5n} 0 {period + 5.2n} 0.4 {2 * period + 5n} 0.4 {2 * pe
 + {5 * period + 5n} 0 {5 * period + 5.2n} -0.8 {6 * period + 5n} -0.8 {6 * period + 5.2n} 0)
 rxp xp_src xp 1k
 rxn xn_src xn 1k
-rry y1_src 0 1k
-rryb y1b_src vdd 1k
-xint1 vdd 0 xp xn vcm vcm vcm ibt y1_src y1b_src
+ry1 y1 0 1k
+ry1b y1b vdd 1k
+xint1 vdd 0 xp xn vcm vcm vcm ibt y1 y1b
 + phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db v1p v1n liamash_int1
 xcmpt vdd 0 v1p v1n vcm vcm clkc qt qtb liamash_comparator
 cwv1p v1p 0 10f
@@ -193,13 +197,14 @@ cwqtb qtb 0 5f
 
 .control
 set num_threads=1
-save vdd v1p v1n phi2 xint1.sump xint1.sumn
+save vdd v1p v1n phi2 xint1.sump xint1.sumn vdd1#branch vdd2#branch voutp#branch voutn#branch
 
 * dc gain from the transient, clocks 4 and 8
-tran 0.5n 1.13u
+tran 1n 1.13u
 let vh = v(vdd)[0] / 2
 let v1 = v(v1p) - v(v1n)
 let err = v(xint1.sump) - v(xint1.sumn)
+let iout = i(voutp) - i(voutn)
 let t_a = -1
 let t_b = -1
 meas tran t_a when v(phi2)=$&vh fall=1 td=620n
@@ -212,31 +217,33 @@ meas tran err_a find err at=$&t_a_read
 meas tran err_b find err at=$&t_b_read
 let gain = (v1_a - v1_b) / (err_a - err_b)
 let dc_gain = db(gain)
+set dc_gain_db = "$&dc_gain"
 set gain_ok = 1
 if t_a < 620n or t_b < 1120n or v1_a < 0.08 or v1_b > -0.08
   set gain_ok = 0
 end
 
-* transconductance and tail from a differential sweep
-save all
-dc vdiff -0.3 0.3 0.002
-let iout = i(voutp) - i(voutn)
-let gmv = deriv(iout)
-meas dc gm find gmv at=0
-meas dc iout_hi find iout at=0.3
-meas dc iout_lo find iout at=-0.3
-meas dc idd1 find i(vdd1) at=0
-meas dc idd2 find i(vdd2) at=0
-let gm_us = 1e6 * gm
-let tail_ua = 1e6 * (iout_hi - iout_lo) / 2
+* tail and supply currents from the same transient
+meas tran iout_hi find iout at=400n
+meas tran iout_lo find iout at=650n
+meas tran idd1 find i(vdd1) at=1.1u
+meas tran idd2 find i(vdd2) at=1.1u
+let tail = 1e6 * (iout_hi - iout_lo) / 2
 let idd1_ua = -1e6 * idd1
 let idd2_ua = -1e6 * idd2
+set tail_ua = "$&tail"
+set ota1_idd_ua = "$&idd1_ua"
+set ota2_idd_ua = "$&idd2_ua"
 
 * loop gains: differential by double injection, common mode from the
 * output impedance with the control node free and held
+save all
 alterparam vdm=1
 reset
 ac dec 20 10k 3g
+let gmac = ac1.i(voutp) - ac1.i(voutn)
+let gm = 1e6 * abs(gmac[0])
+set gm_us = "$&gm"
 alterparam vdm=0
 alterparam idm=1
 reset
@@ -256,8 +263,18 @@ let ugf = vector(4)
 let k = 0
 set loops_ok = 1
 foreach n $names
-  let tv = -(ac1.v($n.xprobe.xp) - ac1.v($n.xprobe.xn)) / (ac1.v($n.inp) - ac1.v($n.inn))
-  let ti = -(ac2.i(v.$n.xprobe.vsensep) - ac2.i(v.$n.xprobe.vsensen)) / (ac2.i(v.$n.xprobe.vprobep) - ac2.i(v.$n.xprobe.vproben))
+  set xp = "{$n}.xprobe.xp"
+  set xn = "{$n}.xprobe.xn"
+  set ip = "{$n}.inp"
+  set in = "{$n}.inn"
+  set op = "{$n}.outp"
+  set on = "{$n}.outn"
+  set sensep = "v.{$n}.xprobe.vsensep"
+  set sensen = "v.{$n}.xprobe.vsensen"
+  set probep = "v.{$n}.xprobe.vprobep"
+  set proben = "v.{$n}.xprobe.vproben"
+  let tv = -(ac1.v($xp) - ac1.v($xn)) / (ac1.v($ip) - ac1.v($in))
+  let ti = -(ac2.i($sensep) - ac2.i($sensen)) / (ac2.i($probep) - ac2.i($proben))
   let t = (tv * ti - 1) / (tv + ti + 2)
   let tdb = db(t)
   let tph = 180 / pi * cph(t)
@@ -265,8 +282,8 @@ foreach n $names
   let p0 = -1
   meas ac f0 when tdb=0 fall=1
   meas ac p0 find tph at=$&f0
-  let zcl = (ac3.v($n.outp) + ac3.v($n.outn)) / 2
-  let zol = (ac4.v($n.outp) + ac4.v($n.outn)) / 2
+  let zcl = (ac3.v($op) + ac3.v($on)) / 2
+  let zol = (ac4.v($op) + ac4.v($on)) / 2
   let tcm = zol / zcl - 1
   let tcmdb = db(tcm)
   let tcmph = 180 / pi * cph(tcm)
@@ -294,7 +311,7 @@ let ugf_phi2 = ugf[1]
 if $gain_ok = 0 or $loops_ok = 0
   echo "error: a gain level or a loop crossing was not found"
 else
-  echo "dc_gain_db = $&dc_gain"
+  echo "dc_gain_db = $dc_gain_db"
   echo "phase_margin_deg = $&pm_worst"
   echo "cmfb_phase_margin_deg = $&pmcm_worst"
   echo "ota1_phase_margin_deg = $&ota1_pm"
@@ -302,11 +319,10 @@ else
   echo "ota2_phase_margin_deg = $&ota2_pm"
   echo "ota2_cmfb_phase_margin_deg = $&ota2_pmcm"
   echo "ugf_mhz = $&ugf_phi2"
-  echo "gm_us = $&gm_us"
-  echo "tail_ua = $&tail_ua"
-  echo "ota1_idd_ua = $&idd1_ua"
-  echo "ota2_idd_ua = $&idd2_ua"
+  echo "gm_us = $gm_us"
+  echo "tail_ua = $tail_ua"
+  echo "ota1_idd_ua = $ota1_idd_ua"
+  echo "ota2_idd_ua = $ota2_idd_ua"
 end
-print pm pmcm ugf
 .endc
 .end

@@ -1,20 +1,22 @@
-* liamash_int1: stage-1 integrator, g1 = Cs1/Ci1 = 0.25
-* Cu1 = 250 fF is an 11.03 um square of cap_mim_m3_1: Cs1 is one unit, Ci1 four
-* the MIM bottom plate (c1) of Cs1 is on the switched node, that of Ci1 on the output
-
 .subckt liamash_int1 vdd vss inp inn vrefp vrefn vcm ibias y1 y1b
 + phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db v1p v1n
 
 * amplifier
 xota vdd vss sump sumn v1p v1n vcm ibias phi1 phi1b phi2 phi2b liamash_ota
 
-* dac select, y1 = 1 puts vrefp on side p; y1b is not needed
+* dac select, vrefp on side p for y1 = 1
+* y1b stays unused because the driver inverts y1 itself.
 xdac vdd vss phi2d phi2db y1 selp selpb seln selnb liamash_dacdrv
 
 * The switches that sit near 0.9 V (input, vcm and summing node) have their
-* wells on vcm: with the well on vdd their pmos does not conduct at ss_cold.
-* The summing-node switch is two gates in parallel because the summing
-* node drops to about 0.78 V at the start of phi2, where only the nmos works.
+* wells on vcm, because with the well on vdd their pmos does not conduct in
+* ss_cold. The summing-node switch is two gates in parallel, since the
+* summing node drops to about 0.78 V at the start of phi2, where only the
+* nmos conducts.
+
+* Cu1 = 250 fF is an 11.03 um square (the model adds 0.15 um to each side).
+* Cs1 is one unit and Ci1 four. The bottom plate (c1) of Cs1 faces the
+* switched node and that of Ci1 the output.
 
 * side p
 xinp topp inp phi1d phi1db vcm vss liamash_tg

@@ -34,9 +34,34 @@ Y = z^-1 Y1 + (1 - z^-1) Y2, which cancels the stage-1 error and leaves the flas
 
 This is the first cut on transistors. Every figure below is from the schematic netlists (leaf
 cells from xschem with junction areas and estimated wire loads, no layout), at the typical corner
-tt (1.8 V, 27 C) unless the table says otherwise, and names the run that made it.
+tt (1.8 V, 27 C) unless the table says otherwise, and names the run that made it. Each run is
+`signoff sim signoff/liamash.toml BENCH --corner CORNER` on the netlists of this revision (the
+offset with `--samples 30`); the stretch and design figures come from the same benches.
 
-RESULT_TABLE
+| row or figure | limit | result | corners | run |
+|---|---|---|---|---|
+| SNDR, whole core with logic, -3 dBFS, 5 cycles in 512 clocks (function_typical) | >= 58 dB | 71.9 dB | tt | sine bench, schematic |
+| the same at every corner (function) | >= 58 dB | 71.9 dB, SINE_SS_PENDING, 73.4 dB | tt, ss_cold, ff_hot | sine bench, schematic |
+| supply current, reference excluded (supply_current) | <= 280 uA | 251.8 uA | tt | idd bench, schematic |
+| reference current from vrefp | reported | 8.5 uA | tt | idd bench, schematic |
+| gain-check code at +FS/4, error against 192 (gain_check) | +-4% | +1.0% (194), -15.6% (162), 0.0% (192) | tt, ss_cold, ff_hot | testmode bench, schematic |
+| stage-1 settling error, largest step, real clock generator (settling_error) | <= 0.1% | 0.050%, 0.019%, 0.042% | tt, ss_cold, ff_hot | settle bench, schematic |
+| stage-1 integration window, phi2d rise to phi2 fall | | 59.3, 57.9, 60.0 ns | tt, ss_cold, ff_hot | settle bench, schematic |
+| stage-1 input offset, 30 fixed-seed samples (offset) | +-5 mV | -2.27 to +1.93 mV, sigma 0.91 mV | tt | offset bench, schematic |
+| bias start-up after the supply reaches 90% (bias_startup) | <= 10 us | 0, 0.04, 0 us | tt, ss_cold, ff_hot | bias bench, schematic |
+| bias outputs ibias1, ibias2 | | 5.00 / 3.33 uA (3.85 / 2.56 at ss_cold, 6.61 / 4.39 at ff_hot) | all three | bias bench, schematic |
+| comparator decision at 1 mV (decision_time, stretch) | <= 5 ns | 1.47, 2.39, 1.22 ns | tt, ss_cold, ff_hot | comparator bench, schematic |
+| comparator hysteresis | <= 5 mV | 0.04 mV | all three | comparator bench, schematic |
+| stage-1 OTA DC gain, phase margins (ota_dc_gain, ota_phase_margin, cmfb_phase_margin) | 56 dB, 60 deg, 45 deg | not measured: the ota bench is not finished | | pending |
+| model rows (sndr, dynamic_range, model_agreement) | | not built | | pending |
+| logic rows (logic_bench, logic_reset, flow_violations, flow_slack) | | not built as signoff benches | | pending |
+
+CPU time of a whole-core clock, from the analysis time that ngspice reports for the idd bench
+(48 clocks, the core alone): 4.2 s at tt (202 s, with eight other runs on the machine) and 3.5 s
+at ss_cold (170 s, with four others). With the test-mode logic in the same transient a clock costs
+8.1 s at tt (testmode bench, 320 clocks, 2603 s), because the co-simulation more than doubles the
+time points. The sine record was therefore cut to 512 clocks, and the sine and testmode jobs still
+run far over the 25-minute aim for one CI job. A whole CI run has not been timed yet. With eight runs sharing the machine, the sine job took 4493 s of analysis at tt (75 min) and the testmode job 3124 s at ss_cold.
 
 ## Blocks
 
@@ -80,7 +105,8 @@ Two commands set up and run everything on a machine with the tools below:
     make test        # unit tests of the measurement code, then `signoff run` on each configuration
 
 `bash .ci/run` installs the packages that the project uses and then runs `make test`.
-While designing, `make bench BENCH=ota CORNER=ss_cold` runs one bench at one corner.
+While designing, `make bench BENCH=settle CORNER=ss_cold` runs one bench at one corner, and
+`make zero-code` runs the testmode record with tm = 01, whose code is ideally 0.
 
 ## Tools
 
@@ -97,3 +123,9 @@ While designing, `make bench BENCH=ota CORNER=ss_cold` runs one bench at one cor
 ss_cold and ff_hot. The rows not met yet and the parts not built yet are listed, each with its
 reason, in signoff/pending, which CI prints. While any row stands there the verdict is
 SIGNOFF OPEN, which is not a sign-off.
+
+## Documents
+
+doc/design_review.rst keeps the failing cases found in the plan and the test or run that covers
+each. doc/notes/ holds a short note for each design failure met while building the blocks, with
+its cause and fix.
