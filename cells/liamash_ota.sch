@@ -165,7 +165,7 @@ C {lab_pin.sym} 400 1530 0 0 {name=l96 lab=vss}
 C {capa.sym} 600 1500 0 0 {name=C9 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 600 1470 0 0 {name=l97 lab=vbref}
 C {lab_pin.sym} 600 1530 0 0 {name=l98 lab=vss}
-T {switched-capacitor cmfb: sense caps, refresh in phi2, share in phi1} -60 1680 0 0 0.2 0.2 {}
+T {switched-capacitor cmfb, sense caps, refresh in phi2, share in phi1} -60 1680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=CC1 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1770 0 0 {name=l99 lab=vctrl}
 C {lab_pin.sym} 0 1830 0 0 {name=l100 lab=outp}
@@ -189,7 +189,7 @@ C {lab_pin.sym} 20 2070 0 0 {name=l109 lab=share1}
 C {lab_pin.sym} -20 2100 0 0 {name=l110 lab=phi2}
 C {lab_pin.sym} 20 2130 0 0 {name=l111 lab=vcm}
 C {lab_pin.sym} 20 2100 0 0 {name=l112 lab=vss}
-T {small: the refresh may take several clocks} -60 2145 0 0 0.2 0.2 {}
+T {small, the refresh may take several clocks} -60 2145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 2100 0 0 {name=MW2 L=0.15 W=4 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 2130 0 0 {name=l113 lab=share1}
 C {lab_pin.sym} 180 2100 0 0 {name=l114 lab=phi2b}
@@ -225,7 +225,6 @@ C {lab_pin.sym} 1420 2130 0 0 {name=l137 lab=share4}
 C {lab_pin.sym} 1380 2100 0 0 {name=l138 lab=phi2b}
 C {lab_pin.sym} 1420 2070 0 0 {name=l139 lab=vbref}
 C {lab_pin.sym} 1420 2100 0 0 {name=l140 lab=vcm}
-T {} -60 2280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=MW9 L=0.15 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 0 {name=l141 lab=share1}
 C {lab_pin.sym} -20 2400 0 0 {name=l142 lab=phi1}
@@ -266,7 +265,6 @@ C {lab_pin.sym} 1420 2430 0 0 {name=l169 lab=share4}
 C {lab_pin.sym} 1380 2400 0 0 {name=l170 lab=phi1b}
 C {lab_pin.sym} 1420 2370 0 0 {name=l171 lab=vctrl}
 C {lab_pin.sym} 1420 2400 0 0 {name=l172 lab=vcm}
-T {} -60 2580 0 0 0.2 0.2 {}
 C {capa.sym} 0 2700 0 0 {name=C11 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 0 2670 0 0 {name=l173 lab=share1}
 C {lab_pin.sym} 0 2730 0 0 {name=l174 lab=vss}

@@ -77,7 +77,8 @@ test that covers it now, or the pending entry that will.
      - The stage-2 amplifier runs at two thirds of the bias with a lighter load, so its common-mode
        loop can have about 30 degrees where OTA1 has 45, and the SNDR record would hide it.
      - serious
-     - The ota bench must probe OTA2 in its own phi1 and phi2 networks with its own bias, and the
-       phase margin figures must be the worst of both amplifiers.
-     - not built yet: the ota bench is unfinished, so ota_phase_margin and cmfb_phase_margin stand
-       in signoff/pending
+     - The ota bench probes OTA2 in its own phi1 and phi2 networks with its own bias, and the
+       phase margin figures are the worst of both amplifiers. The common-mode loop closes inside
+       the amplifier, so its margin is taken from the output common-mode impedance with the CMFB
+       node held and free rather than with a Middlebrook probe.
+     - ota_phase_margin and cmfb_phase_margin rows (ota bench); OTA2 reads 84.8 and 80.4 deg at tt

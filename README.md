@@ -41,7 +41,7 @@ offset with `--samples 30`); the stretch and design figures come from the same b
 | row or figure | limit | result | corners | run |
 |---|---|---|---|---|
 | SNDR, whole core with logic, -3 dBFS, 5 cycles in 512 clocks (function_typical) | >= 58 dB | 71.9 dB | tt | sine bench, schematic |
-| the same at every corner (function) | >= 58 dB | 71.9 dB, SINE_SS_PENDING, 73.4 dB | tt, ss_cold, ff_hot | sine bench, schematic |
+| the same at every corner (function) | >= 58 dB | 71.9 dB, 58.0 dB, 73.4 dB | tt, ss_cold, ff_hot | sine bench, schematic |
 | supply current, reference excluded (supply_current) | <= 280 uA | 251.8 uA | tt | idd bench, schematic |
 | reference current from vrefp | reported | 8.5 uA | tt | idd bench, schematic |
 | gain-check code at +FS/4, error against 192 (gain_check) | +-4% | +1.0% (194), -15.6% (162), 0.0% (192) | tt, ss_cold, ff_hot | testmode bench, schematic |
@@ -52,7 +52,10 @@ offset with `--samples 30`); the stretch and design figures come from the same b
 | bias outputs ibias1, ibias2 | | 5.00 / 3.33 uA (3.85 / 2.56 at ss_cold, 6.61 / 4.39 at ff_hot) | all three | bias bench, schematic |
 | comparator decision at 1 mV (decision_time, stretch) | <= 5 ns | 1.47, 2.39, 1.22 ns | tt, ss_cold, ff_hot | comparator bench, schematic |
 | comparator hysteresis | <= 5 mV | 0.04 mV | all three | comparator bench, schematic |
-| stage-1 OTA DC gain, phase margins (ota_dc_gain, ota_phase_margin, cmfb_phase_margin) | 56 dB, 60 deg, 45 deg | not measured: the ota bench is not finished | | pending |
+| stage-1 OTA DC gain with the CMFB switching (ota_dc_gain) | >= 56 dB | 71.5, 76.9, 70.5 dB | tt, ss_cold, ff_hot | ota bench, schematic |
+| differential phase margin, worst of OTA1 and OTA2 in both phases (ota_phase_margin) | >= 60 deg | 77.2, 79.0, 77.9 deg | tt, ss_cold, ff_hot | ota bench, schematic |
+| common-mode phase margin, worst of both amplifiers (cmfb_phase_margin) | >= 45 deg | 80.4, 77.8, 81.7 deg | tt, ss_cold, ff_hot | ota bench, schematic |
+| OTA1 gm, tail current, unity-gain frequency | | 331 uS, 38.5 uA, 22.8 MHz (280 uS, 25.5 uA, 19.7 MHz at ss_cold) | | ota bench, schematic |
 | model rows (sndr, dynamic_range, model_agreement) | | not built | | pending |
 | logic rows (logic_bench, logic_reset, flow_violations, flow_slack) | | not built as signoff benches | | pending |
 
