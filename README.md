@@ -62,9 +62,11 @@ offset with `--samples 30`); the stretch and design figures come from the same b
 CPU time of a whole-core clock, from the analysis time that ngspice reports for the idd bench
 (48 clocks, the core alone): 4.2 s at tt (202 s, with eight other runs on the machine) and 3.5 s
 at ss_cold (170 s, with four others). With the test-mode logic in the same transient a clock costs
-8.1 s at tt (testmode bench, 320 clocks, 2603 s), because the co-simulation more than doubles the
+8.9 s at tt (testmode bench, 320 clocks, 2861 s with eight runs sharing the machine), because the co-simulation more than doubles the
 time points. The sine record was therefore cut to 512 clocks, and the sine and testmode jobs still
-run far over the 25-minute aim for one CI job. A whole CI run has not been timed yet. With eight runs sharing the machine, the sine job took 4493 s of analysis at tt (75 min) and the testmode job 3124 s at ss_cold.
+run far over the 25-minute aim for one CI job. A whole CI run has not been timed yet. With eight
+runs sharing the machine, the sine job took 4493 s of analysis at tt (75 min) and the testmode
+job 3124 s at ss_cold.
 
 ## Blocks
 
