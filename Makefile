@@ -27,7 +27,7 @@ main: all
 bench: all
 	signoff sim signoff/liamash.toml $(BENCH) --corner $(CORNER)
 
-# zero code of the test mode (tm = 01), recorded in the datasheet
+# zero code of the test mode (tm = 01), ideally 0
 zero-code: all
 	signoff sim signoff/liamash.toml testmode --corner $(CORNER) --at tm_code=1 --out build/signoff/zero-code
 
