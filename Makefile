@@ -17,7 +17,7 @@ build/xschem/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@
 
-include mk/logic.mk
+include $(wildcard mk/*.mk)
 
 # whole core at the typical corner, printing its SNDR
 main: all

@@ -1,5 +1,6 @@
 liamash ota: stage-1 and stage-2 amplifiers in their integrator networks
 .include "$ROOT/spice/liamash_int1.spice"
+.include "$ROOT/spice/liamash_phase_gate.spice"
 
 * The bias block delivers about two thirds of its current at the slow corner,
 * the only one at 1.62 V, so the amplifiers are checked at that current there.
@@ -187,8 +188,12 @@ rxp xp_src xp 1k
 rxn xn_src xn 1k
 ry1 y1 0 1k
 ry1b y1b vdd 1k
-xint1 vdd 0 xp xn vcm vcm vcm ibt y1 y1b
-+ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db v1p v1n liamash_int1
+xgatein vdd 0 phi1d phi1db vdd 0 phi1d_in phi1db_in liamash_phase_gate
+xgatezero vdd 0 phi1d phi1db 0 vdd phi1d_zero phi1db_zero liamash_phase_gate
+xgatefs4 vdd 0 phi1d phi1db 0 vdd phi1d_fs4 phi1db_fs4 liamash_phase_gate
+xint1 vdd 0 xp xn vcm vcm vcm vcm vcm ibt y1
++ phi1 phi1b phi1d_in phi1db_in phi1d_zero phi1db_zero phi1d_fs4 phi1db_fs4
++ phi2 phi2b phi2d phi2db v1p v1n liamash_int1
 xcmpt vdd 0 v1p v1n vcm vcm clkc qt qtb liamash_comparator
 cwv1p v1p 0 10f
 cwv1n v1n 0 10f

@@ -1,6 +1,7 @@
 liamash settle: stage-1 integrator, largest step, end of phi2 against a held phi2
 .include "$ROOT/spice/liamash_int1.spice"
 .include "$ROOT/spice/liamash_int2.spice"
+.include "$ROOT/spice/liamash_phase_gate.spice"
 
 .param period=125n steps=2
 
@@ -19,8 +20,13 @@ cvcm vcm vss 100p
 rinp inp_src inp 1k
 rinn inn_src inn 1k
 
-xint1 vdd vss inp inn vrefp vrefn vcm ibias1 y1 y1b
-+ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db v1p v1n liamash_int1
+* selection gates with the pins selected
+xgatein vdd vss phi1d phi1db vdd vss phi1d_in phi1db_in liamash_phase_gate
+xgatezero vdd vss phi1d phi1db vss vdd phi1d_zero phi1db_zero liamash_phase_gate
+xgatefs4 vdd vss phi1d phi1db vss vdd phi1d_fs4 phi1db_fs4 liamash_phase_gate
+xint1 vdd vss inp inn vcm vcm vrefp vrefn vcm ibias1 y1
++ phi1 phi1b phi1d_in phi1db_in phi1d_zero phi1db_zero phi1d_fs4 phi1db_fs4
++ phi2 phi2b phi2d phi2db v1p v1n liamash_int1
 xcmp1 vdd vss v1p v1n vcm vcm clkc q1 q1b liamash_comparator
 
 * stage 2 holds a middle code

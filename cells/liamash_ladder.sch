@@ -102,7 +102,7 @@ C {sky130_fd_pr/res_high_po.sym} 2200 300 0 0 {name=R24 W=0.69 L=7.38 model=res_
 C {lab_pin.sym} 2200 270 0 0 {name=l70 lab=vrefp}
 C {lab_pin.sym} 2200 330 0 0 {name=l71 lab=tap23}
 C {lab_pin.sym} 2180 300 0 0 {name=l72 lab=vss}
-T {flash taps held by about 1 pF} -60 480 0 0 0.2 0.2 {}
+T {flash and +FS/4 taps held by about 1 pF} -60 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l73 lab=tap8}
 C {lab_pin.sym} 0 630 0 0 {name=l74 lab=vss}
@@ -113,6 +113,13 @@ C {lab_pin.sym} 200 630 0 0 {name=l76 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 600 0 0 {name=C3 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 570 0 0 {name=l77 lab=tap16}
 C {lab_pin.sym} 400 630 0 0 {name=l78 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 600 0 0 {name=C4 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 570 0 0 {name=l200 lab=tap9}
+C {lab_pin.sym} 600 630 0 0 {name=l201 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 600 0 0 {name=C5 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 570 0 0 {name=l202 lab=tap15}
+C {lab_pin.sym} 800 630 0 0 {name=l203 lab=vss}
+T {+FS/4 taps decoupled like the flash taps} 540 645 0 0 0.2 0.2 {}
 T {wire loads} -60 780 0 0 0.2 0.2 {}
 C {capa.sym} 0 900 0 0 {name=CW1 m=1 value=1f lvs_ignore=open}
 C {lab_pin.sym} 0 870 0 0 {name=l79 lab=tap1}

@@ -1,11 +1,11 @@
-.subckt liamash_int1 vdd vss inp inn vrefp vrefn vcm ibias y1 y1b
-+ phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db v1p v1n
+.subckt liamash_int1 vdd vss inp inn fs4p fs4n vrefp vrefn vcm ibias y1
++ phi1 phi1b phi1d_in phi1db_in phi1d_zero phi1db_zero phi1d_fs4 phi1db_fs4
++ phi2 phi2b phi2d phi2db v1p v1n
 
 * amplifier
 xota vdd vss sump sumn v1p v1n vcm ibias phi1 phi1b phi2 phi2b liamash_ota
 
 * dac select, vrefp on side p for y1 = 1
-* y1b stays unused because the driver inverts y1 itself.
 xdac vdd vss phi2d phi2db y1 selp selpb seln selnb liamash_dacdrv
 
 * The switches that sit near 0.9 V (input, vcm and summing node) have their
@@ -14,15 +14,27 @@ xdac vdd vss phi2d phi2db y1 selp selpb seln selnb liamash_dacdrv
 * summing node drops to about 0.78 V at the start of phi2, where only the
 * nmos conducts.
 
+* The input selection is the sampling gate itself: one gate a source, each
+* on its own gated copy of phi1d, so the input sees a single switch. Only
+* the pin gate is sized for resistance. The vcm and +FS/4 gates stay at one
+* unit, because every opening leaves half their channel charge on the tap.
+
 * Cu1 = 250 fF is an 11.03 um square (the model adds 0.15 um to each side).
-* Cs1 is one unit and Ci1 four. The bottom plate (c1) of Cs1 faces the
-* switched node and that of Ci1 the output.
+* Cs1 is one unit and Ci1 four. The met3 bottom plate (c1) of Cs1 faces the
+* sampled node and that of Ci1 the output, so no bottom plate sits on the
+* summing node.
 
 * side p
-xinp topp inp phi1d phi1db vcm vss liamash_tg
+* pin gate: four units, 80/40 um
+xinp1 topp inp phi1d_in phi1db_in vcm vss liamash_tg
+xinp2 topp inp phi1d_in phi1db_in vcm vss liamash_tg
+xinp3 topp inp phi1d_in phi1db_in vcm vss liamash_tg
+xinp4 topp inp phi1d_in phi1db_in vcm vss liamash_tg
+xzerop topp vcm phi1d_zero phi1db_zero vcm vss liamash_tg
+xfs4p topp fs4p phi1d_fs4 phi1db_fs4 vcm vss liamash_tg
 xrefpp topp vrefp selp selpb vdd vss liamash_tg
 xrefnp topp vrefn seln selnb vdd vss liamash_tg
-xcs1p topp botp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcs1p botp topp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcmp botp vcm phi1 phi1b vcm vss liamash_tg
 xsum1p botp sumn phi2 phi2b vcm vss liamash_tg
 xsum2p botp sumn phi2 phi2b vcm vss liamash_tg
@@ -32,10 +44,15 @@ xci3p sumn v1p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xci4p sumn v1p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 * side n
-xinn topn inn phi1d phi1db vcm vss liamash_tg
+xinn1 topn inn phi1d_in phi1db_in vcm vss liamash_tg
+xinn2 topn inn phi1d_in phi1db_in vcm vss liamash_tg
+xinn3 topn inn phi1d_in phi1db_in vcm vss liamash_tg
+xinn4 topn inn phi1d_in phi1db_in vcm vss liamash_tg
+xzeron topn vcm phi1d_zero phi1db_zero vcm vss liamash_tg
+xfs4n topn fs4n phi1d_fs4 phi1db_fs4 vcm vss liamash_tg
 xrefpn topn vrefn selp selpb vdd vss liamash_tg
 xrefnn topn vrefp seln selnb vdd vss liamash_tg
-xcs1n topn botn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcs1n botn topn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcmn botn vcm phi1 phi1b vcm vss liamash_tg
 xsum1n botn sump phi2 phi2b vcm vss liamash_tg
 xsum2n botn sump phi2 phi2b vcm vss liamash_tg
@@ -47,8 +64,8 @@ xci4n sump v1n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 * wire loads
 cwsump sump vss 5f
 cwsumn sumn vss 5f
-cwtopp topp vss 3f
-cwtopn topn vss 3f
+cwtopp topp vss 6f
+cwtopn topn vss 6f
 cwbotp botp vss 3f
 cwbotn botn vss 3f
 cwselp selp vss 3f
