@@ -41,6 +41,7 @@ ct3 t3 0 5f
 
 .control
 set num_threads=1
+option klu
 rusage time
 save vdd#branch vrefp#branch vrefn#branch vcm#branch
 tran 1n 6.01u 0 5n

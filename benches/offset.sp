@@ -6,14 +6,18 @@ liamash offset: stage-1 integrator at zero input, output drift over 32 clocks
 
 vdd vdd 0 {vdd}
 
-* input and both references at vcm, so every clock moves v1 by g1 times the offset
-vcm vcm_src 0 {vcm}
-rrefp vcm_src vrefp 20
+* references from an external buffer with its decoupling
+vrefp vrefp_src 0 {vrefp}
+rrefp vrefp_src vrefp 20
 crefp vrefp 0 100p
-rrefn vcm_src vrefn 20
+vrefn vrefn_src 0 {vrefn}
+rrefn vrefn_src vrefn 20
 crefn vrefn 0 100p
+vcm vcm_src 0 {vcm}
 rvcm vcm_src vcm 20
 cvcm vcm 0 100p
+
+* input pins at vcm
 rinp vcm_src inp 1k
 rinn vcm_src inn 1k
 
@@ -24,7 +28,9 @@ vclk clk_src 0 pulse({vdd} 0 {period / 2} 200p 200p {period / 2 - 200p} {period}
 rclk clk_src clk 1k
 xclock vdd 0 clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db clkc liamash_clockgen
 
-* y1 alternates as the loop does at zero input
+* y1 alternates as the loop does at zero input, so the dac adds nothing
+* over an even number of clocks and every clock moves v1 by g1 times the
+* offset on top of a +-0.15 V square wave
 vy1 y1_src 0 pulse(0 {vdd} 5n 200p 200p {period - 200p} {2 * period})
 vy1b y1b_src 0 pulse({vdd} 0 5n 200p 200p {period - 200p} {2 * period})
 ry1 y1_src y1 1k

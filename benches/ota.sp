@@ -1,11 +1,7 @@
 liamash ota: stage-1 and stage-2 amplifiers in their integrator networks
 .include "$ROOT/spice/liamash_int1.spice"
+.include "$ROOT/spice/liamash_int2.spice"
 .include "$ROOT/spice/liamash_phase_gate.spice"
-
-* The bias block delivers about two thirds of its current at the slow corner,
-* the only one at 1.62 V, so the amplifiers are checked at that current there.
-.param islow = {vdd < 1.7 ? 0.67 : 1}
-.param ibias1 = {5u * islow} ibias2 = {3.33u * islow}
 
 * ac injections, one kind a run
 .param vdm=0 idm=0 icm=0 hold=1e-18
@@ -63,76 +59,104 @@ rdcc servo vctrl 1g
 chold vctrl vss {hold}
 .ends loop_probe
 
-* stage 1: Cs1, Ci1 and the switches of liamash_int1, dac at y1 = 0,
-* loaded by its comparator, Ca of stage 2 through its switches, and wiring
+* stage 1: the network of liamash_int1 around OTA1, dac at y1 = 0, pins
+* selected, loaded by its comparator, Ca of stage 2 through its switches, and
+* wiring
 .subckt stage1_loop vdd vss vcm vrefp vrefn ibias phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db clkc
 xota vdd vss inp inn outp outn vcm ibias phi1 phi1b phi2 phi2b liamash_ota
 xprobe sumn sump inn inp outp outn xota.vctrl xota.vbref vss loop_probe
 xdac vdd vss phi2d phi2db vss selp selpb seln selnb liamash_dacdrv
-xinp topp vcm phi1d phi1db vcm vss liamash_tg
+xgatein vdd vss phi1d phi1db vdd vss phi1d_in phi1db_in liamash_phase_gate
+xgateoff vdd vss phi1d phi1db vss vdd phi1d_off phi1db_off liamash_phase_gate
+xinp1 topp vcm phi1d_in phi1db_in vcm vss liamash_tg
+xinp2 topp vcm phi1d_in phi1db_in vcm vss liamash_tg
+xinp3 topp vcm phi1d_in phi1db_in vcm vss liamash_tg
+xinp4 topp vcm phi1d_in phi1db_in vcm vss liamash_tg
+xzerop topp vcm phi1d_off phi1db_off vcm vss liamash_tg
+xfs4p1 topp vcm phi1d_off phi1db_off vcm vss liamash_tg
+xfs4p2 topp vcm phi1d_off phi1db_off vcm vss liamash_tg
+xfs4p3 topp vcm phi1d_off phi1db_off vcm vss liamash_tg
 xrefpp topp vrefp selp selpb vdd vss liamash_tg
 xrefnp topp vrefn seln selnb vdd vss liamash_tg
-xcs1p topp botp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcs1p botp topp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcmp botp vcm phi1 phi1b vcm vss liamash_tg
 xsum1p botp sumn phi2 phi2b vcm vss liamash_tg
 xsum2p botp sumn phi2 phi2b vcm vss liamash_tg
 xci1p sumn outp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 m=4
-xinn topn vcm phi1d phi1db vcm vss liamash_tg
+xinn1 topn vcm phi1d_in phi1db_in vcm vss liamash_tg
+xinn2 topn vcm phi1d_in phi1db_in vcm vss liamash_tg
+xinn3 topn vcm phi1d_in phi1db_in vcm vss liamash_tg
+xinn4 topn vcm phi1d_in phi1db_in vcm vss liamash_tg
+xzeron topn vcm phi1d_off phi1db_off vcm vss liamash_tg
+xfs4n1 topn vcm phi1d_off phi1db_off vcm vss liamash_tg
+xfs4n2 topn vcm phi1d_off phi1db_off vcm vss liamash_tg
+xfs4n3 topn vcm phi1d_off phi1db_off vcm vss liamash_tg
 xrefpn topn vrefn selp selpb vdd vss liamash_tg
 xrefnn topn vrefp seln selnb vdd vss liamash_tg
-xcs1n topn botn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcs1n botn topn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcmn botn vcm phi1 phi1b vcm vss liamash_tg
 xsum1n botn sump phi2 phi2b vcm vss liamash_tg
 xsum2n botn sump phi2 phi2b vcm vss liamash_tg
 xci1n sump outn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 m=4
 cwsump sump vss 5f
 cwsumn sumn vss 5f
-cwtopp topp vss 3f
-cwtopn topn vss 3f
+cwtopp topp vss 6f
+cwtopn topn vss 6f
 cwbotp botp vss 3f
 cwbotn botn vss 3f
 xcmp1 vdd vss outp outn vcm vcm clkc q1 q1b liamash_comparator
 cwq q1 vss 5f
 cwqb q1b vss 5f
-xca1p capt outp phi1d phi1db vdd vss liamash_tg
-xca2p capt vcm phi2d phi2db vdd vss liamash_tg
+xca1p capt outp phi1d phi1db vcm vss liamash_tg
+xca2p capt vcm phi2d phi2db vcm vss liamash_tg
 xcap sharep capt sky130_fd_pr__cap_mim_m3_1 w=4.42 l=4.42 m=12
-xsh1p sharep vcm phi1 phi1b vdd vss liamash_tg
-xca1n cant outn phi1d phi1db vdd vss liamash_tg
-xca2n cant vcm phi2d phi2db vdd vss liamash_tg
+xsh1p sharep vcm phi1 phi1b vcm vss liamash_tg
+xca1n cant outn phi1d phi1db vcm vss liamash_tg
+xca2n cant vcm phi2d phi2db vcm vss liamash_tg
 xcan sharen cant sky130_fd_pr__cap_mim_m3_1 w=4.42 l=4.42 m=12
-xsh1n sharen vcm phi1 phi1b vdd vss liamash_tg
+xsh1n sharen vcm phi1 phi1b vcm vss liamash_tg
 cwv1p outp vss 10f
 cwv1n outn vss 10f
 .ends stage1_loop
 
-* stage 2: Ci2 = 6 Cu2, summing node on Ca + Cb + Cc = 18 Cu2 in phi2,
-* loaded by the three flash comparators and wiring
+* stage 2: the network of liamash_int2 around OTA2, Cb at y1 = 0 and the
+* three Cc elements at the middle code, loaded by the three flash
+* comparators and wiring
 .subckt stage2_loop vdd vss vcm vrefp vrefn taplo taphi ibias phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db clkc
 xota vdd vss inp inn outp outn vcm ibias phi1 phi1b phi2 phi2b liamash_ota
 xprobe sumn sump inn inp outp outn xota.vctrl xota.vbref vss loop_probe
 xci2p sumn outp sky130_fd_pr__cap_mim_m3_1 w=4.42 l=4.42 m=6
 xci2n sump outn sky130_fd_pr__cap_mim_m3_1 w=4.42 l=4.42 m=6
-xsh1p sharep vcm phi1 phi1b vdd vss liamash_tg
-xsh2p sharep sumn phi2 phi2b vdd vss liamash_tg
-xsh1n sharen vcm phi1 phi1b vdd vss liamash_tg
-xsh2n sharen sump phi2 phi2b vdd vss liamash_tg
+xsh1p sharep vcm phi1 phi1b vcm vss liamash_tg
+xsh2p sharep sumn phi2 phi2b vcm vss liamash_tg
+xsh1n sharen vcm phi1 phi1b vcm vss liamash_tg
+xsh2n sharen sump phi2 phi2b vcm vss liamash_tg
 xcap sharep capt sky130_fd_pr__cap_mim_m3_1 w=4.42 l=4.42 m=12
-xca1p capt vcm phi1d phi1db vdd vss liamash_tg
-xca2p capt vcm phi2d phi2db vdd vss liamash_tg
-xcbp sharep cbpt sky130_fd_pr__cap_mim_m3_1 w=4.42 l=4.42 m=6
-xcb1p cbpt vcm phi1d phi1db vdd vss liamash_tg
-xcb2p cbpt vrefn phi2d phi2db vdd vss liamash_tg
 xcan sharen cant sky130_fd_pr__cap_mim_m3_1 w=4.42 l=4.42 m=12
-xca1n cant vcm phi1d phi1db vdd vss liamash_tg
-xca2n cant vcm phi2d phi2db vdd vss liamash_tg
-xcbn sharen cbnt sky130_fd_pr__cap_mim_m3_1 w=4.42 l=4.42 m=6
-xcb1n cbnt vcm phi1d phi1db vdd vss liamash_tg
-xcb2n cbnt vrefp phi2d phi2db vdd vss liamash_tg
+xca1p capt vcm phi1d phi1db vcm vss liamash_tg
+xca2p capt vcm phi2d phi2db vcm vss liamash_tg
+xca1n cant vcm phi1d phi1db vcm vss liamash_tg
+xca2n cant vcm phi2d phi2db vcm vss liamash_tg
+xcbp sharep cbpt sky130_fd_pr__cap_mim_m3_1 w=4.42 l=4.42 m=3
+xcbn sharen cbnt sky130_fd_pr__cap_mim_m3_1 w=4.42 l=4.42 m=3
+xdrvb vdd vss phi2d phi2db vss bselp bselpb bseln bselnb liamash_dacdrv
+xcb0p cbpt vcm phi1d phi1db vcm vss liamash_tg
+xcbhp cbpt vrefp bselp bselpb vdd vss liamash_tg
+xcblp cbpt vrefn bseln bselnb vdd vss liamash_tg
+xcb0n cbnt vcm phi1d phi1db vcm vss liamash_tg
+xcbhn cbnt vrefn bselp bselpb vdd vss liamash_tg
+xcbln cbnt vrefp bseln bselnb vdd vss liamash_tg
+xcc1 vdd vss vrefp vrefn vcm phi1d phi1db phi2d phi2db vdd sharep sharen liamash_int2_element
+xcc2 vdd vss vrefp vrefn vcm phi1d phi1db phi2d phi2db vss sharep sharen liamash_int2_element
+xcc3 vdd vss vrefp vrefn vcm phi1d phi1db phi2d phi2db vss sharep sharen liamash_int2_element
 cwsump sump vss 5f
 cwsumn sumn vss 5f
 cwsharep sharep vss 8f
 cwsharen sharen vss 8f
+cwap capt vss 3f
+cwan cant vss 3f
+cwcp cbpt vss 2f
+cwcn cbnt vss 2f
 xflash1 vdd vss outp outn taphi taplo clkc f1 f1b liamash_comparator
 xflash2 vdd vss outp outn vcm vcm clkc f2 f2b liamash_comparator
 xflash3 vdd vss outp outn taplo taphi clkc f3 f3b liamash_comparator
@@ -140,10 +164,10 @@ cwv2p outp vss 10f
 cwv2n outn vss 10f
 .ends stage2_loop
 
-ib1a vdd ib1a {ibias1}
-ib1b vdd ib1b {ibias1}
-ib2a vdd ib2a {ibias2}
-ib2b vdd ib2b {ibias2}
+* each pair of amplifiers takes its currents from its own bias block, as in
+* the core, so the figures follow the bias at every corner
+xbiasa vdd 0 ib1a ib2a liamash_bias
+xbiasb vdd 0 ib1b ib2b liamash_bias
 xs1a vdd 0 vcm vrefp vrefn ib1a phi1_a phi1b_a phi1d_a phi1db_a phi2_a phi2b_a phi2d_a phi2db_a clkc_a stage1_loop
 xs1b vdd 0 vcm vrefp vrefn ib1b phi1_b phi1b_b phi1d_b phi1db_b phi2_b phi2b_b phi2d_b phi2db_b clkc_b stage1_loop
 xs2a vdd 0 vcm vrefp vrefn taplo taphi ib2a phi1_a phi1b_a phi1d_a phi1db_a phi2_a phi2b_a phi2d_a phi2db_a clkc_a stage2_loop
@@ -154,8 +178,7 @@ xs2b vdd 0 vcm vrefp vrefn taplo taphi ib2b phi1_b phi1b_b phi1d_b phi1db_b phi2
 * input difference swings to +-0.3 V during the transient to steer the tail.
 vdd1 vdd1 0 {vdd}
 vdd2 vdd2 0 {vdd}
-ibg1 vdd ibg1 {ibias1}
-ibg2 vdd ibg2 {ibias2}
+xbiasg vdd 0 ibg1 ibg2 liamash_bias
 vdiff diff 0 pwl(0 0 200n 0 250n 0.3 450n 0.3 500n -0.3 700n -0.3 750n 0) ac {vdm}
 bginp ginp_src 0 v = {vcm} + v(diff) / 2
 bginn ginn_src 0 v = {vcm} - v(diff) / 2
@@ -179,7 +202,8 @@ egctrl2 xg2.vctrl 0 vol='v(xg2.vbref)'
 vclk clk_src 0 pulse({vdd} 0 {period / 2} 200p 200p {period / 2 - 200p} {period})
 rclk clk_src clk 1k
 xclock vdd 0 clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db clkc liamash_clockgen
-ibt vdd ibt {ibias1}
+xbiast vdd 0 ibt ibt2 liamash_bias
+xloadt ibt2 ibt2 0 0 sky130_fd_pr__nfet_01v8 l=1 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 bxp xp_src 0 v = {vcm} + v(x) / 2
 bxn xn_src 0 v = {vcm} - v(x) / 2
 vx x 0 pwl(0 0 {period + 5n} 0 {period + 5.2n} 0.4 {2 * period + 5n} 0.4 {2 * period + 5.2n} 0

@@ -1,12 +1,12 @@
-liamash sine: whole core with its logic, -3 dBFS tone, 5 cycles in 512 clocks
+liamash sine: whole core with its logic, -3 dBFS tone, 5 cycles in 1024 clocks
 .include "$ROOT/spice/liamash_core.spice"
 .include "$ROOT/spice/liamash_logic_io.spice"
 .model liamash_logic_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/liamash_logic.vvp"] delay=400p
 
 * 8 MHz clock; the record starts after 8 start-up and 16 flush clocks (--flush 24)
-* 512 clocks rather than 1024 because the logic's co-simulation doubles the cost of a clock
+* 5 cycles in 1024 clocks put the tone at 39.1 kHz, so HD2 and HD3 fall in band
 .param period=125n
-.param fin={5 / (512 * period)}
+.param fin={5 / (1024 * period)}
 .param amplitude={0.5 * 0.6 * 10 ** (-3 / 20)}
 
 * supplies, the logic's apart
@@ -43,9 +43,12 @@ xlogic vddd 0 clk rst_n tm1 tm0 y1 t1 t2 t3 y1_out y2_out1 y2_out0 sel_in sel_ze
 
 .control
 set num_threads=1
+* keep trtol at 7: an XSPICE device would cut it to 1 for the whole transient
+set xtrtol=7
+option klu
 rusage time
 save v(clk) v(y1_out) v(y2_out1) v(y2_out0)
-tran 1n 67.3u 0 5n
+tran 1n 131.3u 0 5n
 let clk = v(clk)
 let y1_out = v(y1_out)
 let y2_out1 = v(y2_out1)

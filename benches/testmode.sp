@@ -46,6 +46,9 @@ xlogic vddd 0 clk rst_n tm1 tm0 y1 t1 t2 t3 y1_out y2_out1 y2_out0 sel_in sel_ze
 
 .control
 set num_threads=1
+* keep trtol at 7: an XSPICE device would cut it to 1 for the whole transient
+set xtrtol=7
+option klu
 rusage time
 save v(clk) v(tdo) v(tvalid) v(tm_code)
 tran 1n 40u 0 5n

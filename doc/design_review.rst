@@ -35,22 +35,23 @@ test that covers it now, or the pending entry that will.
      - serious
      - Seconds a clock measured at tt and ss_cold and recorded; testmode runs tm = 10 alone; no job
        over 25 minutes, with saved nodes and step control before any record is shortened.
-     - CPU figures and CI wall time in the README; still open, because the logic's co-simulation
-       more than doubles the cost of a clock and the sine record was cut to 512 clocks
+     - CPU figures and CI wall time in the README; see case 13 for the simulator settings that
+       bring the cost of a clock with the logic back to that of the core alone
    * - 4
      - Each side of the folded cascode slews with half the tail, the summing-node feedthrough
        first drags the output the wrong way, and the constant-gm bias loses a third of its current
        at ss_cold, so the largest step needs 59 to 68 ns of the 57 available.
      - serious
      - g1 = 0.25 halves the step; OTA1 tail >= 24 uA and gm >= 155 uS at ss_cold.
-     - settling_error row at every corner; the crossed corners are pending
+     - settling_error row at every corner; settle bench at the six crossed corners
+       (doc/crossed_corners.rst)
    * - 5
      - An unwindowed coherent record keeps the end term of the second-order shaped error in every
        bin and reads about 48 dB at 1024 points.
      - serious
      - Periodic Hann window, signal bin +-1, DC bins 0 and 1, an odd number of tone cycles.
      - tests/test_spectrum.py on the ideal loop equations (about 70 dB windowed, 48 dB without);
-       function rows, whose record has 5 cycles in 512 clocks for CPU time
+       function rows, whose record has 5 cycles in 1024 clocks
    * - 6
      - A testmode record of 288 clocks a mode ends before the last code bit.
      - serious
@@ -64,7 +65,8 @@ test that covers it now, or the pending entry that will.
    * - 8
      - In mode 10 Cs1 kicks the +FS/4 tap while the flash may still be resolving on its neighbours.
      - minor
-     - About 1 pF of MIM on flash taps 8, 12 and 16; the +FS/4 taps stay undecoupled.
+     - About 1 pF of MIM on flash taps 8, 12 and 16. The +FS/4 taps were first left undecoupled,
+       which case 11 showed to be wrong, and now carry 1 pF each as well.
      - testmode bench at every corner
    * - 9
      - A settling bench driven by ideal 57 ns phases passes where the clock generator leaves about
@@ -82,3 +84,82 @@ test that covers it now, or the pending entry that will.
        the amplifier, so its margin is taken from the output common-mode impedance with the CMFB
        node held and free rather than with a Middlebrook probe.
      - ota_phase_margin and cmfb_phase_margin rows (ota bench); OTA2 reads 84.8 and 80.4 deg at tt
+   * - 11
+     - The input mux of the first cut was a transmission gate with its well on vdd in series with
+       the sampling gate, and the +FS/4 taps were undecoupled. At ss_cold the mux read about
+       59 kohm at 0.9 V, the +FS/4 input was sampled 18.9% low and the pins showed a crossover
+       nonlinearity near -31 dBc. This was the gain code of 162 and the 58.0 dB of the function
+       row at ss_cold.
+     - serious
+     - The selection is the sampling gate itself: one gate a source, each on its own copy of
+       phi1d gated by its select, wells on vcm as the other stage-1 gates. The pin gate is four
+       gate units, the vcm and +FS/4 gates one each. Taps 9 and 15 carry 1 pF of MIM.
+     - sample bench and its row sample_input_error at every corner and the crossed corners;
+       gain_check and function rows
+   * - 12
+     - A 512-clock sine record with 5 cycles put the tone at 78 kHz, so HD2 and HD3 fell out of
+       band and the function rows could not see distortion.
+     - serious
+     - 1024 clocks with 5 cycles (39.1 kHz, HD3 at 117 kHz in band); the post script prints
+       in-band HD2 and HD3.
+     - function_typical and function rows; tests/test_spectrum.py checks the harmonic figure
+   * - 13
+     - An XSPICE device makes ngspice cut trtol from 7 to 1 for the whole transient, which
+       doubled the time points of every whole-core clock with the logic.
+     - serious
+     - ``set xtrtol=7`` in every deck with the logic and ``option klu`` before the transient of
+       every whole-core deck, never with .noise. Both were shown to leave the deterministic
+       figures unmoved before they were adopted.
+     - doc/notes/sim-settings.rst; CI wall time and seconds a clock in the README
+   * - 14
+     - The ota bench biased the amplifiers from ideal sources scaled by the supply, and its loop
+       copies had vdd wells on the mid-rail gates and Cc lumped into Cb.
+     - minor
+     - Each pair of amplifiers takes its currents from its own liamash_bias at the same corner,
+       and the loop networks repeat those of the integrators gate for gate.
+     - ota_dc_gain, ota_phase_margin and cmfb_phase_margin rows
+   * - 15
+     - The offset bench tied vrefp and vrefn to vcm, so the charge of the DAC gates at 1.2 V and
+       0.6 V never entered the offset.
+     - minor
+     - Real references through 20 ohm with their decoupling, and y1 alternating every clock.
+     - offset row, 30 samples at tt
+   * - 16
+     - Cs1 had its met3 bottom plate on the summing side, opposite to Ci1 and all of stage 2.
+     - minor
+     - The bottom plate of Cs1 faces the sampled node.
+     - lvs of the drawn integrator; the extracted rows
+   * - 17
+     - The pmos wells of the mid-rail gates sit on vcm and are forward biased when a plate rises
+       above vcm, most at power-up and overload.
+     - minor
+     - Measured first, to be mended where the current reaches microamps.
+     - power-up and overload runs of the vcmwell deck at ss_cold and ff_hot
+       (doc/crossed_corners.rst)
+   * - 18
+     - The supply current leaves out the test-mode logic and its output buffers.
+     - minor
+     - The logic's current from the flow's power report, given beside the analog current.
+     - the datasheet, with the logic flow (pending)
+   * - 19
+     - A +FS/4 or vcm gate sized to 2 kohm at ss_cold would carry about 0.41 pF of channel, and
+       the half that each opening leaves on the plate is refilled from the tap every clock, which
+       shifts the gain code by about -1.6%.
+     - serious
+     - Only the pin gate is sized for resistance. The vcm and +FS/4 gates keep one gate unit
+       (about 38 fF of channel), and the decoupled tap absorbs the kick.
+     - sample bench; gain_check row at every corner
+   * - 20
+     - The CI table put the 1024-clock sine job over the plan's rule for one job and left no
+       margin for measurement.
+     - serious
+     - The table counts measured figures. No job over 65 minutes, CI within 90, the record never
+       shortened. The 30-minute aim stays pending with its measured figure.
+     - CI wall time in the README; ci_job_time in signoff/pending
+   * - 21
+     - The current budget still totalled 205 uA against a measured 251.8 uA, and a large pin gate
+       adds gated-phase drive.
+     - minor
+     - The measured figure and the drive of the gated phases are carried in the budget.
+     - supply_current row
+

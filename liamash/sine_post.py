@@ -31,12 +31,16 @@ def main(argv=None):
             raise ValueError(f"{len(record)} samples after the flush, {args.points} needed")
         record = record[:args.points]
         sndr = spectrum.sndr_db(record, args.osr, args.cycles)
+        hd2 = spectrum.harmonic_dbc(record, args.osr, args.cycles, 2)
+        hd3 = spectrum.harmonic_dbc(record, args.osr, args.cycles, 3)
     except (OSError, ValueError) as error:
         sys.exit(f"sine_post: {error}")
 
     amplitude = np.abs(np.fft.rfft(record * spectrum.hann_periodic(len(record))))[args.cycles]
     signal_dbfs = 20 * np.log10(4 * amplitude / len(record) / 3)
     print(f"sndr_db = {sndr:.2f}")
+    print(f"hd2_dbc = {hd2:.2f}")
+    print(f"hd3_dbc = {hd3:.2f}")
     print(f"signal_dbfs = {signal_dbfs:.2f}")
     print(f"ones_density = {np.mean(y1):.4f}")
 

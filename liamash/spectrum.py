@@ -30,3 +30,25 @@ def sndr_db(samples, osr, signal_bin, window=True):
     if signal <= 0 or noise <= 0:
         raise ValueError("no signal or no noise in the band")
     return 10 * np.log10(signal / noise)
+
+
+def harmonic_dbc(samples, osr, signal_bin, order):
+    """Power of harmonic `order` against the signal, each as its bin and one bin either side.
+
+    Only a harmonic inside the band is accepted, since one outside it is not part of the SNDR.
+    """
+    samples = np.asarray(samples, dtype=float)
+    length = len(samples)
+    if length < 64 or not np.all(np.isfinite(samples)):
+        raise ValueError("record too short or not finite")
+    band_edge = length // (2 * osr)
+    harmonic_bin = order * signal_bin
+    if order < 2 or harmonic_bin + 1 > band_edge:
+        raise ValueError(f"harmonic {order} of bin {signal_bin} is outside the band 2..{band_edge}")
+
+    power = np.abs(np.fft.rfft(samples * hann_periodic(length))) ** 2
+    signal = power[signal_bin - 1:signal_bin + 2].sum()
+    harmonic = power[harmonic_bin - 1:harmonic_bin + 2].sum()
+    if signal <= 0 or harmonic <= 0:
+        raise ValueError("no signal or no harmonic power")
+    return 10 * np.log10(harmonic / signal)

@@ -15,9 +15,12 @@ xdac vdd vss phi2d phi2db y1 selp selpb seln selnb liamash_dacdrv
 * nmos conducts.
 
 * The input selection is the sampling gate itself: one gate a source, each
-* on its own gated copy of phi1d, so the input sees a single switch. Only
-* the pin gate is sized for resistance. The vcm and +FS/4 gates stay at one
-* unit, because every opening leaves half their channel charge on the tap.
+* on its own gated copy of phi1d, so the input sees a single switch. The vcm
+* gate stays at one unit, because every opening leaves half its channel
+* charge on the source. The +FS/4 gate has three units: with one, tap 9 at
+* 0.825 V is sampled in weak inversion at ss_cold and the gain code reads
+* 2.9% low, while three read 1.4% low and a fourth unit gains nothing.
+* See doc/notes/int1-fs4-gate.rst.
 
 * Cu1 = 250 fF is an 11.03 um square (the model adds 0.15 um to each side).
 * Cs1 is one unit and Ci1 four. The met3 bottom plate (c1) of Cs1 faces the
@@ -31,7 +34,10 @@ xinp2 topp inp phi1d_in phi1db_in vcm vss liamash_tg
 xinp3 topp inp phi1d_in phi1db_in vcm vss liamash_tg
 xinp4 topp inp phi1d_in phi1db_in vcm vss liamash_tg
 xzerop topp vcm phi1d_zero phi1db_zero vcm vss liamash_tg
-xfs4p topp fs4p phi1d_fs4 phi1db_fs4 vcm vss liamash_tg
+* +FS/4 gate: three units, 60/30 um
+xfs4p1 topp fs4p phi1d_fs4 phi1db_fs4 vcm vss liamash_tg
+xfs4p2 topp fs4p phi1d_fs4 phi1db_fs4 vcm vss liamash_tg
+xfs4p3 topp fs4p phi1d_fs4 phi1db_fs4 vcm vss liamash_tg
 xrefpp topp vrefp selp selpb vdd vss liamash_tg
 xrefnp topp vrefn seln selnb vdd vss liamash_tg
 xcs1p botp topp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
@@ -49,7 +55,10 @@ xinn2 topn inn phi1d_in phi1db_in vcm vss liamash_tg
 xinn3 topn inn phi1d_in phi1db_in vcm vss liamash_tg
 xinn4 topn inn phi1d_in phi1db_in vcm vss liamash_tg
 xzeron topn vcm phi1d_zero phi1db_zero vcm vss liamash_tg
-xfs4n topn fs4n phi1d_fs4 phi1db_fs4 vcm vss liamash_tg
+* +FS/4 gate: three units, 60/30 um
+xfs4n1 topn fs4n phi1d_fs4 phi1db_fs4 vcm vss liamash_tg
+xfs4n2 topn fs4n phi1d_fs4 phi1db_fs4 vcm vss liamash_tg
+xfs4n3 topn fs4n phi1d_fs4 phi1db_fs4 vcm vss liamash_tg
 xrefpn topn vrefn selp selpb vdd vss liamash_tg
 xrefnn topn vrefp seln selnb vdd vss liamash_tg
 xcs1n botn topn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
@@ -60,16 +69,4 @@ xci1n sump v1n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xci2n sump v1n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xci3n sump v1n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xci4n sump v1n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-
-* wire loads
-cwsump sump vss 5f
-cwsumn sumn vss 5f
-cwtopp topp vss 6f
-cwtopn topn vss 6f
-cwbotp botp vss 3f
-cwbotn botn vss 3f
-cwselp selp vss 3f
-cwseln seln vss 3f
-cwselpb selpb vss 3f
-cwselnb selnb vss 3f
 .ends liamash_int1

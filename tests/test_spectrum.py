@@ -74,3 +74,17 @@ def test_ideal_loop_tracks_dc():
     for level in (-0.5, 0.25, 0.6):
         y1, y2 = loop.run(np.full(4096, level))
         assert np.mean(loop.recombine(y1, y2)[16:]) / 3 == pytest.approx(level, abs=2e-3)
+
+
+def test_third_harmonic_known_level():
+    n = np.arange(POINTS)
+    record = np.sin(2 * np.pi * CYCLES * n / POINTS) + 0.001 * np.sin(2 * np.pi * 3 * CYCLES * n / POINTS) \
+        + 0.01 * np.sin(2 * np.pi * 2 * CYCLES * n / POINTS)
+    assert spectrum.harmonic_dbc(record, OSR, CYCLES, 3) == pytest.approx(-60.0, abs=0.01)
+    assert spectrum.harmonic_dbc(record, OSR, CYCLES, 2) == pytest.approx(-40.0, abs=0.01)
+
+
+def test_harmonic_outside_band_fails():
+    record = np.sin(2 * np.pi * 7 * np.arange(POINTS) / POINTS)
+    with pytest.raises(ValueError):
+        spectrum.harmonic_dbc(record, OSR, 7, 3)
