@@ -2,17 +2,21 @@ comparator threshold ramps and decision time at the flash reference
 
 .param vmid=0.2 ramp=1 low=0 high=0
 
+* stage1=1 puts the ladder ends on vcm, so both references sit at vcm and
+* the threshold at zero, as for the stage-1 comparator
+.param stage1=0
+
 vdd vdd 0 {vdd}
 vload vdd_load 0 {vdd}
-vrp vrefp 0 {vrefp}
-vrn vrefn 0 {vrefn}
+vrp vrefp 0 {stage1 ? vcm : vrefp}
+vrn vrefn 0 {stage1 ? vcm : vrefn}
 xladder vrefp vrefn tap8 tap9 tap12 tap15 tap16 0 liamash_ladder
 
 vclk clk_src 0 pulse(0 {vdd} 10n 200p 200p 62.3n 125n)
 rclk clk_src clk 1k
 
 * differential control: centre, +-16 mV ramp up then down, square wave for the decision time
-vcentre diff_a 0 {vmid}
+vcentre diff_a 0 {stage1 ? 0 : vmid}
 vramp diff_b diff_a pwl(0 {-0.016*ramp} 16u {0.016*ramp} 32u {-0.016*ramp})
 vsquare diff diff_b pulse({low} {high} 100n 1n 1n 124n 250n)
 bp inp_src 0 v = {vcm} + 0.5 * v(diff)

@@ -1,0 +1,482 @@
+Crossed corners and mismatch
+============================
+
+The locked corners pair slow transistors with cold and the low supply, and fast transistors with
+hot and the high supply. The runs below cross them, set the passives against the transistors, and
+add the current that the core returns into the external vcm and the threshold mismatch of the
+comparators. They are made outside CI, each by its own make target, and every figure is read from
+the run logs of that target.
+
+Crossed corners
+---------------
+
+Each bench runs once at each crossed corner with vcm at 0.9 V and the references at 1.2 V and 0.6 V.
+The passives follow the transistors except at the last two corners, where they go against them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Temperature (C)
+     - Supply (V)
+     - Resistors and capacitors
+   * - ``ss_85c_1v62``
+     - ss
+     - 85
+     - 1.62
+     - high
+   * - ``ss_m40c_1v98``
+     - ss
+     - -40
+     - 1.98
+     - high
+   * - ``ff_85c_1v62``
+     - ff
+     - 85
+     - 1.62
+     - low
+   * - ``ff_m40c_1v98``
+     - ff
+     - -40
+     - 1.98
+     - low
+   * - ``ss_m40c_1v62_rc_low``
+     - ss
+     - -40
+     - 1.62
+     - low
+   * - ``ff_85c_1v98_rc_high``
+     - ff
+     - 85
+     - 1.98
+     - high
+
+The rows are those of the specification at the locked corners, with the clock generator's
+non-overlap and the input error of the stage-1 sampling bench. The sampling bench's single levels
+are shown without a judgement, because its row bounds the worst of them. A figure that misses its
+bound is marked fail, and one that is absent from its log is marked missing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Bound
+     - ``ss_85c_1v62``
+     - ``ss_m40c_1v98``
+     - ``ff_85c_1v62``
+     - ``ff_m40c_1v98``
+     - ``ss_m40c_1v62_rc_low``
+     - ``ff_85c_1v98_rc_high``
+   * - ota_dc_gain
+     - ``ota.dc_gain_db``
+     - >= 56 dB
+     - 64.2
+     - 74
+     - 54.1 fail
+     - 72.6
+     - 66.2
+     - 73.5
+   * - ota_phase_margin
+     - ``ota.phase_margin_deg``
+     - >= 60 deg
+     - 78.1
+     - 76.3
+     - 77.8
+     - 76.2
+     - 77.6
+     - 78.4
+   * - cmfb_phase_margin
+     - ``ota.cmfb_phase_margin_deg``
+     - >= 45 deg
+     - 79.4
+     - 79
+     - 82
+     - 81.5
+     - 80.1
+     - 78.9
+   * - settling_error
+     - ``settle.error_pct``
+     - <= 0.1 %
+     - 0.00876
+     - 0.0617
+     - 0.0969
+     - 0.0528
+     - 0.0377
+     - 0.0039
+   * - bias_startup
+     - ``bias.startup_us``
+     - <= 10 us
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0.0373
+     - 0
+   * - decision_time
+     - ``comparator.decision_ns``
+     - <= 5 ns (stretch)
+     - 2.1
+     - 1.43
+     - 1.55
+     - 1.08
+     - 2.36
+     - 1.22
+   * - nonoverlap
+     - ``clockgen.nonoverlap_ns``
+     - >= 1 ns
+     - 2.22
+     - 1.32
+     - 1.65
+     - 1.03
+     - 2.13
+     - 1.2
+   * - sample_input_error
+     - ``sample.input_error_pct``
+     - <= 0.5 % FS
+     - 0.183
+     - 0.232
+     - 0.0633
+     - 0.376
+     - 0.166
+     - 0.27
+   * - gated_phase_lag
+     - ``sample.gated_lag_ns``
+     - >= 0.5 ns
+     - 2.07
+     - 1.21
+     - 1.59
+     - 0.994
+     - 2.1
+     - 1.1
+   * - gated_phase_gap
+     - ``sample.gated_gap_ns``
+     - >= 0.5 ns
+     - 1.87
+     - 1.02
+     - 1.5
+     - 0.857
+     - 1.84
+     - 1.01
+   * - fs4_error
+     - ``sample.fs4_error_pct``
+     - not judged
+     - -0.183
+     - -0.123
+     - -0.0633
+     - 0.0311
+     - -0.166
+     - -0.133
+   * - pin_p0125_error
+     - ``sample.pin_p0125_error_pct``
+     - not judged
+     - 0.027
+     - 0.0576
+     - 0.00312
+     - 0.0973
+     - -0.0028
+     - 0.0847
+   * - pin_n0125_error
+     - ``sample.pin_n0125_error_pct``
+     - not judged
+     - -0.0148
+     - -0.0624
+     - -0.0269
+     - -0.052
+     - 0.00357
+     - -0.069
+   * - pin_p0375_error
+     - ``sample.pin_p0375_error_pct``
+     - not judged
+     - 0.033
+     - 0.123
+     - 0.0514
+     - 0.196
+     - 0.0192
+     - 0.147
+   * - pin_n0375_error
+     - ``sample.pin_n0375_error_pct``
+     - not judged
+     - -0.0351
+     - -0.152
+     - -0.0541
+     - -0.237
+     - -0.00781
+     - -0.171
+   * - pin_p0625_error
+     - ``sample.pin_p0625_error_pct``
+     - not judged
+     - 0.088
+     - 0.232
+     - 0.026
+     - 0.376
+     - 0.0316
+     - 0.27
+   * - pin_n0625_error
+     - ``sample.pin_n0625_error_pct``
+     - not judged
+     - -0.0813
+     - -0.19
+     - -0.0237
+     - -0.375
+     - -0.0154
+     - -0.238
+
+Made by ``make crossed`` on revision 39d69ed with uncommitted changes, from the logs in
+``build/crossed/BENCH/spec/BENCH/CORNER``.
+
+Current into vcm
+----------------
+
+The pmos wells of the switches that sit near mid-rail are tied to vcm, so a node above vcm forward
+biases a junction into the external vcm. The whole core is powered up from a 1 us supply ramp and
+runs 40 clocks with a small input (power-up), and then 40 clocks with +-0.6 V a side, twice full
+scale, so that both integrators rail (overload). The vcm source sits behind 20 ohm with 100 pF on
+the pin. Drawn current flows out of the source into the core, and returned current flows back into
+it. The well currents are the junction currents of every pmos with its well on vcm, positive into
+the well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - power-up, ``ss_cold``
+     - power-up, ``ff_hot``
+     - overload, ``ss_cold``
+     - overload, ``ff_hot``
+   * - mean current drawn from the vcm source
+     - uA
+     - -5.05
+     - -10.9
+     - 0.428
+     - -62.7
+   * - peak current drawn from the vcm source
+     - uA
+     - 96.1
+     - 928
+     - 57
+     - 46.7
+   * - peak current returned into the vcm source
+     - uA
+     - 74.5
+     - 538
+     - 46.1
+     - 148
+   * - largest one-clock mean returned into the vcm source
+     - uA
+     - 69.4
+     - 473
+     - 0.0793
+     - 74.1
+   * - mean current of all vcm wells
+     - uA
+     - 0.000361
+     - 2.73
+     - 0.0281
+     - 62.8
+   * - peak current of all vcm wells
+     - uA
+     - 3.91
+     - 693
+     - 6.87
+     - 563
+   * - peak well current, stage-1 switches
+     - uA
+     - 5.95e-06
+     - 4.7
+     - 0.0119
+     - 38.6
+   * - peak well current, stage-2 switches
+     - uA
+     - 0.0178
+     - 415
+     - 0.0548
+     - 83.8
+   * - peak well current, OTA1 CMFB switches
+     - uA
+     - 0.00772
+     - 84.4
+     - 0.0237
+     - 37.1
+   * - peak well current, OTA2 CMFB switches
+     - uA
+     - 3.91
+     - 564
+     - 6.87
+     - 435
+   * - highest stage-1 output
+     - V
+     - 1.6
+     - 1.65
+     - 1.63
+     - 1.63
+   * - highest stage-2 output
+     - V
+     - 1.77
+     - 1.76
+     - 1.79
+     - 1.79
+
+The gates whose wells carry more than 0.1 uA at their peak in either run are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate
+     - Peak at ``ss_cold`` (uA)
+     - Peak at ``ff_hot`` (uA)
+   * - ``xcore.xint2.xota.xmw10``
+     - 6.87
+     - 435
+   * - ``xcore.xint2.xota.xmw12``
+     - below 0.1
+     - 286
+   * - ``xcore.xint2.xca1p``
+     - below 0.1
+     - 114
+   * - ``xcore.xint2.xca1n``
+     - below 0.1
+     - 110
+   * - ``xcore.xint2.xca2n``
+     - below 0.1
+     - 109
+   * - ``xcore.xint2.xca2p``
+     - below 0.1
+     - 102
+   * - ``xcore.xint1.xota.xmw10``
+     - below 0.1
+     - 50.8
+   * - ``xcore.xint1.xota.xmw12``
+     - below 0.1
+     - 33.7
+   * - ``xcore.xint2.xota.xmw2``
+     - below 0.1
+     - 7.74
+   * - ``xcore.xint1.xota.xmw2``
+     - below 0.1
+     - 7.45
+   * - ``xcore.xint1.xinp4``
+     - below 0.1
+     - 7.34
+   * - ``xcore.xint1.xinp1``
+     - below 0.1
+     - 7.34
+   * - ``xcore.xint1.xinp2``
+     - below 0.1
+     - 7.34
+   * - ``xcore.xint1.xinp3``
+     - below 0.1
+     - 7.34
+   * - ``xcore.xint1.xota.xmw4``
+     - below 0.1
+     - 3.21
+   * - ``xcore.xint2.xota.xmw4``
+     - below 0.1
+     - 3.13
+   * - ``xcore.xint1.xfs4p1``
+     - below 0.1
+     - 2.99
+   * - ``xcore.xint1.xfs4p2``
+     - below 0.1
+     - 2.99
+   * - ``xcore.xint1.xfs4p3``
+     - below 0.1
+     - 2.99
+   * - ``xcore.xint1.xzerop``
+     - below 0.1
+     - 2.99
+   * - ``xcore.xint1.xsum2n``
+     - below 0.1
+     - 1.1
+   * - ``xcore.xint1.xsum1n``
+     - below 0.1
+     - 1.1
+   * - ``xcore.xint2.xcb0p``
+     - below 0.1
+     - 0.763
+   * - ``xcore.xint1.xinn1``
+     - below 0.1
+     - 0.587
+   * - ``xcore.xint1.xinn3``
+     - below 0.1
+     - 0.587
+   * - ``xcore.xint1.xinn2``
+     - below 0.1
+     - 0.587
+   * - ``xcore.xint1.xinn4``
+     - below 0.1
+     - 0.587
+   * - ``xcore.xint1.xfs4n1``
+     - below 0.1
+     - 0.587
+   * - ``xcore.xint1.xfs4n2``
+     - below 0.1
+     - 0.587
+   * - ``xcore.xint1.xfs4n3``
+     - below 0.1
+     - 0.587
+   * - ``xcore.xint1.xzeron``
+     - below 0.1
+     - 0.587
+   * - ``xcore.xint2.xcb0n``
+     - below 0.1
+     - 0.386
+   * - ``xcore.xint1.xsum2p``
+     - below 0.1
+     - 0.359
+   * - ``xcore.xint1.xsum1p``
+     - below 0.1
+     - 0.359
+   * - ``xcore.xint2.xcc3.xc0p``
+     - below 0.1
+     - 0.118
+   * - ``xcore.xint2.xcc1.xc0p``
+     - below 0.1
+     - 0.118
+   * - ``xcore.xint2.xcc2.xc0p``
+     - below 0.1
+     - 0.118
+   * - ``xcore.xint1.xcmn``
+     - below 0.1
+     - 0.113
+
+Made by ``make vcm-well`` on revision 39d69ed with uncommitted changes, from the logs in
+``build/vcm-well/spec/vcmwell/CORNER``.
+
+Comparator threshold mismatch
+-----------------------------
+
+The comparator bench runs 30 fixed-seed mismatch samples at ``tt`` in two settings. For the stage-1
+comparator both references sit at vcm and the ideal threshold is zero. For a flash comparator the
+references are ladder taps 16 and 8 and the threshold is read against the unloaded ladder ratio.
+Thresholds are in mV, and sigma is the one that signoff judges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparator
+     - Samples
+     - Mean
+     - Sigma
+     - Least
+     - Greatest
+     - Bound on sigma
+   * - stage-1
+     - 30
+     - 0.483
+     - 1.74
+     - -2.62
+     - 3.88
+     - <= 3
+   * - flash (taps 16 and 8)
+     - 30
+     - -3.07
+     - 1.89
+     - -6.5
+     - 0.5
+     - <= 3
+
+Made by ``make comparator-mismatch`` on revision 39d69ed with uncommitted changes, from the logs in
+``build/comparator-mismatch/spec/threshold``.

@@ -1,0 +1,340 @@
+import argparse
+import csv
+import math
+import os
+import subprocess
+import sys
+import textwrap
+import tomllib
+
+from liamash import worst
+
+DOCUMENT = "doc/crossed_corners.rst"
+CONFIG = "corners/crossed.toml"
+LIMITS = "signoff/liamash.limits.toml"
+PROJECT = "signoff/liamash.toml"
+
+TITLE = "Crossed corners and mismatch"
+INTRODUCTION = """\
+The locked corners pair slow transistors with cold and the low supply, and fast transistors with
+hot and the high supply. The runs below cross them, set the passives against the transistors, and
+add the current that the core returns into the external vcm and the threshold mismatch of the
+comparators. They are made outside CI, each by its own make target, and every figure is read from
+the run logs of that target."""
+
+CROSSED_ROWS = ["ota_dc_gain", "ota_phase_margin", "cmfb_phase_margin", "settling_error",
+                "bias_startup", "decision_time"]
+NONOVERLAP = {"name": "nonoverlap", "figure": "clockgen.nonoverlap_ns", "min": 1, "unit": "ns"}
+SAMPLE_FIGURES = ["fs4_error_pct", "pin_p0125_error_pct", "pin_n0125_error_pct",
+                  "pin_p0375_error_pct", "pin_n0375_error_pct", "pin_p0625_error_pct",
+                  "pin_n0625_error_pct", "input_error_pct"]
+
+VCM_CORNERS = ["ss_cold", "ff_hot"]
+VCM_FIGURES = [
+    ("vcm_drawn_mean_ua", "uA", "mean current drawn from the vcm source"),
+    ("vcm_drawn_peak_ua", "uA", "peak current drawn from the vcm source"),
+    ("vcm_returned_peak_ua", "uA", "peak current returned into the vcm source"),
+    ("vcm_returned_clock_peak_ua", "uA", "largest one-clock mean returned into the vcm source"),
+    ("well_mean_ua", "uA", "mean current of all vcm wells"),
+    ("well_peak_ua", "uA", "peak current of all vcm wells"),
+    ("well_int1_peak_ua", "uA", "peak well current, stage-1 switches"),
+    ("well_int2_peak_ua", "uA", "peak well current, stage-2 switches"),
+    ("well_ota1_peak_ua", "uA", "peak well current, OTA1 CMFB switches"),
+    ("well_ota2_peak_ua", "uA", "peak well current, OTA2 CMFB switches"),
+    ("v1_peak_v", "V", "highest stage-1 output"),
+    ("v2_peak_v", "V", "highest stage-2 output"),
+]
+VCM_RUNS = [("powerup", "power-up"), ("overload", "overload")]
+
+MISMATCH_ROWS = [("stage1_threshold_sigma", "stage-1", "tt_stage1_1_sample_"),
+                 ("flash_threshold_sigma", "flash (taps 16 and 8)", "tt_sample_")]
+SAMPLES = 30
+
+
+def read_toml(path):
+    with open(path, "rb") as handle:
+        return tomllib.load(handle)
+
+
+def read_run(folder):
+    """Figures of one run folder, from the deck's log and the post script's."""
+    figures = {}
+    for name in ("run.log", "post.log"):
+        path = os.path.join(folder, name)
+        if os.path.exists(path):
+            with open(path) as handle:
+                for key, values in worst.read_figures(handle).items():
+                    figures.setdefault(key, []).extend(values)
+    return figures
+
+
+def exit_status(folder, problems):
+    path = os.path.join(folder, "exit_status")
+    try:
+        with open(path) as handle:
+            status = int(handle.read().strip())
+    except (OSError, ValueError):
+        problems.append(f"{path}: no exit status")
+        return
+    if status != 0:
+        problems.append(f"{folder}: signoff sim exited with {status}")
+
+
+def revision():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                             capture_output=True, text=True)
+    if head.returncode != 0:
+        return "an unknown revision"
+    text = f"revision {head.stdout.strip()}"
+    return text + " with uncommitted changes" if changes.stdout.strip() else text
+
+
+def number(value):
+    return f"{value:.0f}" if abs(value) >= 1000 else f"{value:.3g}"
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f">= {row['min']:g}")
+    if "max" in row:
+        parts.append(f"<= {row['max']:g}")
+    if not parts:
+        return "not judged"
+    text = " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
+    return text + " (stretch)" if row.get("stretch") else text
+
+
+def judge(row, values, where, problems):
+    """Worst of the printed values against the row, as the text of one cell."""
+    if not values:
+        problems.append(f"{row['figure']} missing at {where}")
+        return "missing"
+    if "min" in row:
+        value = min(values)
+    elif "max" in row:
+        value = max(values)
+    else:
+        return number(values[-1])
+    met = ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
+    if met:
+        return number(value)
+    if not row.get("stretch"):
+        problems.append(f"{row['name']} fails at {where}: {value:g}")
+    return f"{number(value)} fail"
+
+
+def section(heading, *parts):
+    """A section of the document; text parts are wrapped, tables kept as they are."""
+    blocks = [f"{heading}\n{'-' * len(heading)}"]
+    for part in parts:
+        blocks.append(part if part.startswith("..") else textwrap.fill(part, width=100, break_on_hyphens=False))
+    return "\n\n".join(blocks)
+
+
+def list_table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in [header] + rows:
+        lines.append(f"   * - {cells[0]}")
+        lines.extend(f"     - {cell}" for cell in cells[1:])
+    return "\n".join(lines)
+
+
+def crossed_rows():
+    locked = {row["name"]: row for row in read_toml(LIMITS).get("spec", [])}
+    rows = [locked[name] for name in CROSSED_ROWS]
+    rows.append(NONOVERLAP)
+    sample = [row for row in read_toml(PROJECT).get("spec", []) if row["figure"].startswith("sample.")]
+    rows.extend(sample)
+    judged = {row["figure"] for row in sample}
+    rows.extend({"name": name.removesuffix("_pct"), "figure": f"sample.{name}", "unit": "% FS"}
+                for name in SAMPLE_FIGURES if f"sample.{name}" not in judged)
+    return rows
+
+
+def crossed_section(runs, corners, problems):
+    config = {corner["name"]: corner for corner in read_toml(CONFIG)["corner"]}
+    corner_rows = []
+    for name in corners:
+        corner = config[name]
+        corner_rows.append([f"``{name}``", corner["process"], f"{corner['temp']:g}",
+                            f"{corner['vdd']:g}", corner.get("res", "typical")])
+
+    rows = crossed_rows()
+    benches = sorted({row["figure"].split(".")[0] for row in rows})
+    for bench in benches:
+        exit_status(os.path.join(runs, bench), problems)
+    table = []
+    for row in rows:
+        bench, figure = row["figure"].split(".")
+        cells = [row["name"], f"``{row['figure']}``", limit_text(row)]
+        for corner in corners:
+            figures = read_run(os.path.join(runs, bench, "spec", bench, corner))
+            cells.append(judge(row, figures.get(figure, []), f"{corner} ({bench})", problems))
+        table.append(cells)
+
+    return section(
+        "Crossed corners",
+        "Each bench runs once at each crossed corner with vcm at 0.9 V and the references at 1.2 V "
+        "and 0.6 V. The passives follow the transistors except at the last two corners, where "
+        "they go against them.",
+        list_table(["Corner", "Transistors", "Temperature (C)", "Supply (V)", "Resistors and capacitors"],
+                   corner_rows),
+        "The rows are those of the specification at the locked corners, with the clock "
+        "generator's non-overlap and the input error of the stage-1 sampling bench. The sampling "
+        "bench's single levels are shown without a judgement, because its row bounds the worst of "
+        "them. A figure that misses its bound is marked fail, and one that is absent from its log "
+        "is marked missing.",
+        list_table(["Row", "Figure", "Bound"] + [f"``{corner}``" for corner in corners], table),
+        f"Made by ``make crossed`` on {revision()}, from the logs in "
+        f"``{runs}/BENCH/spec/BENCH/CORNER``.",
+    )
+
+
+def vcm_section(runs, problems):
+    exit_status(runs, problems)
+    figures = {corner: read_run(os.path.join(runs, "spec", "vcmwell", corner)) for corner in VCM_CORNERS}
+    table = []
+    for name, unit, about in VCM_FIGURES:
+        cells = [about, unit]
+        for run, _ in VCM_RUNS:
+            for corner in VCM_CORNERS:
+                values = figures[corner].get(f"{run}_{name}", [])
+                if not values:
+                    problems.append(f"{run}_{name} missing at {corner}")
+                cells.append(number(values[-1]) if values else "missing")
+        table.append(cells)
+
+    gates = {key for corner in VCM_CORNERS for key in figures[corner]
+             if key.startswith("well_") and key.endswith("_peak_ua")}
+    gates = sorted(gates, key=lambda key: -max(max(figures[corner].get(key, [0])) for corner in VCM_CORNERS))
+    gate_table = []
+    for key in gates:
+        cells = ["``xcore." + key.removeprefix("well_").removesuffix("_peak_ua").replace("_x", ".x") + "``"]
+        for corner in VCM_CORNERS:
+            values = figures[corner].get(key, [])
+            cells.append(number(values[-1]) if values else "below 0.1")
+        gate_table.append(cells)
+
+    header = ["Figure", "Unit"] + [f"{label}, ``{corner}``" for _, label in VCM_RUNS for corner in VCM_CORNERS]
+    return section(
+        "Current into vcm",
+        "The pmos wells of the switches that sit near mid-rail are tied to vcm, so a node above "
+        "vcm forward biases a junction into the external vcm. The whole core is powered up from a "
+        "1 us supply ramp and runs 40 clocks with a small input (power-up), and then 40 clocks "
+        "with +-0.6 V a side, twice full scale, so that both integrators rail (overload). The vcm "
+        "source sits behind 20 ohm with 100 pF on the pin. Drawn current flows out of the source "
+        "into the core, and returned current flows back into it. The well currents are the "
+        "junction currents of every pmos with its well on vcm, positive into the well.",
+        list_table(header, table),
+        "The gates whose wells carry more than 0.1 uA at their peak in either run are listed below.",
+        list_table(["Gate", "Peak at ``ss_cold`` (uA)", "Peak at ``ff_hot`` (uA)"], gate_table),
+        f"Made by ``make vcm-well`` on {revision()}, from the logs in ``{runs}/spec/vcmwell/CORNER``.",
+    )
+
+
+def mismatch_section(runs, problems):
+    exit_status(runs, problems)
+    sigma = {}
+    values_csv = os.path.join(runs, "spec", "values.csv")
+    try:
+        with open(values_csv) as handle:
+            for entry in csv.DictReader(handle):
+                sigma[entry["row"]] = entry
+    except OSError:
+        problems.append(f"{values_csv} missing")
+    rows = {row["name"]: row for row in read_toml(CONFIG).get("spec", [])}
+
+    table = []
+    folder = os.path.join(runs, "spec", "threshold")
+    for name, label, prefix in MISMATCH_ROWS:
+        offsets = []
+        for sample in range(1, SAMPLES + 1):
+            values = read_run(os.path.join(folder, f"{prefix}{sample}")).get("offset_mv", [])
+            if len(values) != 1:
+                problems.append(f"{name}: no single offset_mv in sample {sample}")
+            offsets.extend(values[:1])
+        mean = sum(offsets) / len(offsets) if offsets else math.nan
+        entry = sigma.get(name)
+        if entry is None:
+            problems.append(f"{name}: no sigma in {values_csv}")
+            sigma_text = "missing"
+        else:
+            value = float(entry["value"])
+            if f"sigma of {SAMPLES} samples" not in entry["where"]:
+                problems.append(f"{name}: {entry['where']}")
+            sigma_text = number(value)
+            if value > rows[name]["max"]:
+                problems.append(f"{name}: sigma {value:g} mV over {rows[name]['max']:g} mV")
+                sigma_text += " fail"
+        table.append([label, str(len(offsets)), number(mean) if offsets else "missing", sigma_text,
+                      number(min(offsets)) if offsets else "missing",
+                      number(max(offsets)) if offsets else "missing",
+                      f"<= {rows[name]['max']:g}"])
+
+    return section(
+        "Comparator threshold mismatch",
+        f"The comparator bench runs {SAMPLES} fixed-seed mismatch samples at ``tt`` in two "
+        "settings. For the stage-1 comparator both references sit at vcm and the ideal threshold "
+        "is zero. For a flash comparator the references are ladder taps 16 and 8 and the "
+        "threshold is read against the unloaded ladder ratio. Thresholds are in mV, and sigma is "
+        "the one that signoff judges.",
+        list_table(["Comparator", "Samples", "Mean", "Sigma", "Least", "Greatest", "Bound on sigma"], table),
+        f"Made by ``make comparator-mismatch`` on {revision()}, from the logs in ``{folder}``.",
+    )
+
+
+SECTIONS = {"crossed": "Crossed corners", "vcm-well": "Current into vcm",
+            "mismatch": "Comparator threshold mismatch"}
+
+
+def read_sections(path):
+    """The document's sections by heading, so that one target rewrites only its own."""
+    sections = {}
+    if not os.path.exists(path):
+        return sections
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    heading = None
+    for index, line in enumerate(lines):
+        if index + 1 < len(lines) and line in SECTIONS.values() and set(lines[index + 1]) == {"-"}:
+            heading = line
+            sections[heading] = []
+        if heading:
+            sections[heading].append(line)
+    return {name: "\n".join(body).strip() for name, body in sections.items()}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="tables of the crossed-corner, vcm and mismatch runs")
+    parser.add_argument("part", choices=sorted(SECTIONS))
+    parser.add_argument("--runs", required=True)
+    parser.add_argument("--corners", default="")
+    parser.add_argument("--document", default=DOCUMENT)
+    args = parser.parse_args(argv)
+
+    problems = []
+    if args.part == "crossed":
+        text = crossed_section(args.runs, args.corners.split(","), problems)
+    elif args.part == "vcm-well":
+        text = vcm_section(args.runs, problems)
+    else:
+        text = mismatch_section(args.runs, problems)
+
+    sections = read_sections(args.document)
+    sections[SECTIONS[args.part]] = text
+    body = [TITLE, "=" * len(TITLE), "", INTRODUCTION]
+    for heading in SECTIONS.values():
+        body += ["", sections.get(heading, f"{heading}\n{'-' * len(heading)}\n\nNot run yet.")]
+    with open(args.document, "w") as handle:
+        handle.write("\n".join(body) + "\n")
+
+    for text in problems:
+        print(f"crossed: {text}", file=sys.stderr)
+    if problems:
+        sys.exit(f"crossed: {len(problems)} problems; {args.document} marks them")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,27 @@
+CROSSED_CONFIG := corners/crossed.toml
+CROSSED_CORNERS := ss_85c_1v62,ss_m40c_1v98,ff_85c_1v62,ff_m40c_1v98,ss_m40c_1v62_rc_low,ff_85c_1v98_rc_high
+CROSSED_BENCHES := ota settle sample comparator bias clockgen
+CROSSED_JOBS ?= 2
+
+.PHONY: crossed vcm-well comparator-mismatch
+
+# A bench that fails keeps its folder and exit status, and the table
+# script then fails the target on its missing figures.
+crossed: netlists
+	@for bench in $(CROSSED_BENCHES); do \
+		signoff sim $(CROSSED_CONFIG) $$bench --corner $(CROSSED_CORNERS) -j $(CROSSED_JOBS) \
+			--out build/crossed/$$bench; \
+		status=$$?; mkdir -p build/crossed/$$bench; echo $$status > build/crossed/$$bench/exit_status; \
+	done
+	$(PYTHON) -m liamash.crossed crossed --runs build/crossed --corners $(CROSSED_CORNERS)
+
+vcm-well: netlists
+	@signoff sim $(CROSSED_CONFIG) vcmwell --corner ss_cold,ff_hot -j $(CROSSED_JOBS) --out build/vcm-well; \
+		status=$$?; mkdir -p build/vcm-well; echo $$status > build/vcm-well/exit_status
+	$(PYTHON) -m liamash.crossed vcm-well --runs build/vcm-well
+
+# 30 fixed-seed samples at tt, for the stage-1 and the flash setting
+comparator-mismatch: netlists
+	@signoff sim $(CROSSED_CONFIG) threshold -j $(CROSSED_JOBS) --out build/comparator-mismatch; \
+		status=$$?; mkdir -p build/comparator-mismatch; echo $$status > build/comparator-mismatch/exit_status
+	$(PYTHON) -m liamash.crossed mismatch --runs build/comparator-mismatch
