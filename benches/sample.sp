@@ -1,11 +1,11 @@
 liamash sample: stage-1 input error at +FS/4 and at three pin levels of each sign
 .include "$ROOT/spice/liamash_core.spice"
 
-* Seven segments of 30 clocks after 8 start-up clocks: +FS/4 from the
+* Seven segments of 30 clocks after 16 start-up clocks: +FS/4 from the
 * ladder taps, then the pins at +-0.125, +-0.375 and +-0.625 FS. Inputs and
 * selects change 20 ns into phi2, after the sampling gates have opened, so
 * that the last sample of a segment is not taken on a moving input.
-.param period=125n settle=6 span=24 first=8
+.param period=125n settle=6 span=24 first=16
 .param length={settle + span}
 .param fs={vrefp - vrefn}
 
@@ -53,16 +53,18 @@ ct2 t2 0 5f
 ct3 t3 0 5f
 
 * The common-mode feedback and the summing nodes have no dc path, so the
-* operating point starts them where the loops hold them.
+* operating point starts them where the loops hold them. The control node
+* of OTA1 is left free, because its name inside the core differs between
+* the schematic and the extraction, and the 16 start-up clocks settle it.
 .ic v(xcore.v1p)=0.9 v(xcore.v1n)=0.9 v(xcore.v2p)=0.9 v(xcore.v2n)=0.9
 + v(xcore.xint1.sump)=0.9 v(xcore.xint1.sumn)=0.9 v(xcore.xint2.sump)=0.9 v(xcore.xint2.sumn)=0.9
-+ v(xcore.xint1.xota.vctrl)=0.95 v(xcore.xint2.xota.vctrl)=0.95
++ v(xcore.xint2.xota.vctrl)=0.95
 
 .control
 set num_threads=1
 option klu
-save vdd clk y1 vrefp_src vrefn_src xcore.v1p xcore.v1n
-tran 1n 27.5u 0 5n
+save vdd clk y1 vrefp_src vrefn_src xcore.v1p xcore.v1n xcore.phi1 xcore.phi2 xcore.phi1d_fs4 xcore.phi1d_in
+tran 1n 28.5u 0 5n
 let vh = v(vdd)[length(v(vdd)) - 1] / 2
 let v1 = v(xcore.v1p) - v(xcore.v1n)
 let period = 125n
@@ -88,7 +90,7 @@ let error = vector(7)
 let segment = 0
 set failed = 0
 while segment < 7
-  let start = 8 + segment * length + settle
+  let start = 16 + segment * length + settle
   let t_start = (start + 1) * period
   meas tran v_start find v1 at=$&t_start
   let total = 0
@@ -110,8 +112,32 @@ while segment < 7
   let segment = segment + 1
 end
 
+* gated phases: phi1 must open first, and neither gated phase may overlap
+* phi2, read on clock 28 for the +FS/4 gate and clock 58 for the pin gate
+let lag = vector(2)
+let gap = vector(2)
+let g = 0
+foreach gated phi1d_fs4 phi1d_in
+  let t0 = (29 + 30 * g) * period
+  let t_after = t0 + period
+  meas tran phi2_fall when v(xcore.phi2)=$&vh fall=1 td=$&t0
+  meas tran gate_rise when v(xcore.$gated)=$&vh rise=1 td=$&t0
+  meas tran phi1_fall when v(xcore.phi1)=$&vh fall=1 td=$&t0
+  meas tran gate_fall when v(xcore.$gated)=$&vh fall=1 td=$&t0
+  meas tran phi2_rise when v(xcore.phi2)=$&vh rise=1 td=$&t0
+  if gate_fall > t_after or phi2_rise > t_after
+    set failed = 1
+  end
+  let lag[g] = 1e9 * (gate_fall - phi1_fall)
+  let gap[g] = 1e9 * (gate_rise - phi2_fall)
+  if phi2_rise - gate_fall < gate_rise - phi2_fall
+    let gap[g] = 1e9 * (phi2_rise - gate_fall)
+  end
+  let g = g + 1
+end
+
 if $failed = 1
-  echo "error: y1 was not at a logic level at a read"
+  echo "error: y1 was not at a logic level at a read, or a phase edge was not found"
 else
   let worst = vecmax(abs(error))
   let e0 = error[0]
@@ -131,6 +157,10 @@ else
   echo "pin_p0625_error_pct = $&e5"
   echo "pin_n0625_error_pct = $&e6"
   echo "input_error_pct = $&worst"
+  let lag_min = vecmin(lag)
+  let gap_min = vecmin(gap)
+  echo "gated_lag_ns = $&lag_min"
+  echo "gated_gap_ns = $&gap_min"
 end
 .endc
 .end

@@ -24,9 +24,8 @@ rinn inn_src inn 1k
 xgatein vdd vss phi1d phi1db vdd vss phi1d_in phi1db_in liamash_phase_gate
 xgatezero vdd vss phi1d phi1db vss vdd phi1d_zero phi1db_zero liamash_phase_gate
 xgatefs4 vdd vss phi1d phi1db vss vdd phi1d_fs4 phi1db_fs4 liamash_phase_gate
-xint1 vdd vss inp inn vcm vcm vrefp vrefn vcm ibias1 y1
-+ phi1 phi1b phi1d_in phi1db_in phi1d_zero phi1db_zero phi1d_fs4 phi1db_fs4
-+ phi2 phi2b phi2d phi2db v1p v1n liamash_int1
+xint1 vdd vss inp inn vcm vcm vrefp vrefn vcm ibias1 y1 phi1 phi1b phi1d_in phi1db_in phi1d_zero phi1db_zero phi1d_fs4 phi1db_fs4 phi2 phi2b phi2d phi2db v1p v1n liamash_int1
+.ic v(xint1.sump)=0.9 v(xint1.sumn)=0.9 v(xint1.xota.vctrl)=0.95
 xcmp1 vdd vss v1p v1n vcm vcm clkc q1 q1b liamash_comparator
 
 * stage 2 holds a middle code
@@ -88,9 +87,7 @@ xb vdd 0 clkb inp_src inn_src refp_src refn_src vcm_src y1_b y1b_b v1pb v1nb set
 * operating point starts them where the loops hold them.
 .ic v(v1pa)=0.9 v(v1na)=0.9 v(v1pb)=0.9 v(v1nb)=0.9
 + v(xa.v2p)=0.9 v(xa.v2n)=0.9 v(xb.v2p)=0.9 v(xb.v2n)=0.9
-+ v(xa.xint1.sump)=0.9 v(xa.xint1.sumn)=0.9 v(xb.xint1.sump)=0.9 v(xb.xint1.sumn)=0.9
 + v(xa.xint2.sump)=0.9 v(xa.xint2.sumn)=0.9 v(xb.xint2.sump)=0.9 v(xb.xint2.sumn)=0.9
-+ v(xa.xint1.xota.vctrl)=0.95 v(xb.xint1.xota.vctrl)=0.95
 + v(xa.xint2.xota.vctrl)=0.95 v(xb.xint2.xota.vctrl)=0.95
 
 .control

@@ -33,13 +33,13 @@ C {capa.sym} 400 0 0 0 {name=C1 m=1 value=3f lvs_ignore=open}
 C {lab_pin.sym} 400 -30 0 0 {name=l9 lab=tail}
 C {lab_pin.sym} 400 30 0 0 {name=l10 lab=vss}
 T {input pair} -60 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M1 L=3.3 W=60 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M1 L=1.65 W=60 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l11 lab=fold1}
 C {lab_pin.sym} -20 300 0 0 {name=l12 lab=inp}
 C {lab_pin.sym} 20 330 0 0 {name=l13 lab=tail}
 C {lab_pin.sym} 20 300 0 0 {name=l14 lab=vss}
-T {W*L 200 um2 for offset} -60 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=M2 L=3.3 W=60 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W*L 100 um2: offset against the summing-node load} -60 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=M2 L=1.65 W=60 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 270 0 0 {name=l15 lab=fold2}
 C {lab_pin.sym} 180 300 0 0 {name=l16 lab=inn}
 C {lab_pin.sym} 220 330 0 0 {name=l17 lab=tail}
@@ -57,13 +57,14 @@ C {lab_pin.sym} 180 600 0 0 {name=l24 lab=vbp}
 C {lab_pin.sym} 220 570 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 220 600 0 0 {name=l26 lab=vdd}
 T {1.2 x tail, no fold collapse in slew} 140 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MC1 L=0.5 W=20 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MC1 L=1 W=40 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 630 0 0 {name=l27 lab=outn}
 C {lab_pin.sym} 380 600 0 0 {name=l28 lab=vcp}
 C {lab_pin.sym} 420 570 0 0 {name=l29 lab=fold1}
 C {lab_pin.sym} 420 600 0 0 {name=l30 lab=fold1}
 T {bulk on source for headroom} 340 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=MC2 L=0.5 W=20 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=MC2 L=1 W=40 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {L=1: gain at ff, 85 C and 1.62 V} 340 665 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 630 0 0 {name=l31 lab=outp}
 C {lab_pin.sym} 580 600 0 0 {name=l32 lab=vcp}
 C {lab_pin.sym} 620 570 0 0 {name=l33 lab=fold2}

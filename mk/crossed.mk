@@ -7,7 +7,7 @@ CROSSED_JOBS ?= 2
 
 # A bench that fails keeps its folder and exit status, and the table
 # script then fails the target on its missing figures.
-crossed: netlists
+crossed: netlists layout
 	@for bench in $(CROSSED_BENCHES); do \
 		signoff sim $(CROSSED_CONFIG) $$bench --corner $(CROSSED_CORNERS) -j $(CROSSED_JOBS) \
 			--out build/crossed/$$bench; \
@@ -15,13 +15,13 @@ crossed: netlists
 	done
 	$(PYTHON) -m liamash.crossed crossed --runs build/crossed --corners $(CROSSED_CORNERS)
 
-vcm-well: netlists
+vcm-well: netlists layout
 	@signoff sim $(CROSSED_CONFIG) vcmwell --corner ss_cold,ff_hot -j $(CROSSED_JOBS) --out build/vcm-well; \
 		status=$$?; mkdir -p build/vcm-well; echo $$status > build/vcm-well/exit_status
 	$(PYTHON) -m liamash.crossed vcm-well --runs build/vcm-well
 
 # 30 fixed-seed samples at tt, for the stage-1 and the flash setting
-comparator-mismatch: netlists
+comparator-mismatch: netlists layout
 	@signoff sim $(CROSSED_CONFIG) threshold -j $(CROSSED_JOBS) --out build/comparator-mismatch; \
 		status=$$?; mkdir -p build/comparator-mismatch; echo $$status > build/comparator-mismatch/exit_status
 	$(PYTHON) -m liamash.crossed mismatch --runs build/comparator-mismatch
