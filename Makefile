@@ -28,8 +28,10 @@ bench: all
 	signoff sim signoff/liamash.toml $(BENCH) --corner $(CORNER)
 
 # zero code of the test mode (tm = 01), ideally 0
+# signoff exits 1 here, since the gain row has no figure in mode 01, so the code line decides
 zero-code: all
-	signoff sim signoff/liamash.toml testmode --corner $(CORNER) --at tm_code=1 --out build/signoff/zero-code
+	-signoff sim signoff/liamash.toml testmode --corner $(CORNER) --at tm_code=1 --out build/signoff/zero-code
+	@grep -h '^code = ' build/signoff/zero-code/spec/testmode/*/post.log || { echo "zero-code: no code was read"; exit 1; }
 
 test: pytest signoff
 

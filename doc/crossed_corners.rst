@@ -72,39 +72,39 @@ bound is marked fail, and one that is absent from its log is marked missing.
    * - ota_dc_gain
      - ``ota.dc_gain_db``
      - >= 56 dB
-     - 64.2
-     - 74
-     - 54.1 fail
-     - 72.6
-     - 66.2
-     - 73.5
+     - 64.1
+     - 67.7
+     - 53.7 fail
+     - 68.5
+     - 65.6
+     - 66.4
    * - ota_phase_margin
      - ``ota.phase_margin_deg``
      - >= 60 deg
-     - 78.1
-     - 76.3
-     - 77.8
-     - 76.2
-     - 77.6
-     - 78.4
+     - 72.6
+     - 70
+     - 70.8
+     - 68.8
+     - 68.1
+     - 73.3
    * - cmfb_phase_margin
      - ``ota.cmfb_phase_margin_deg``
      - >= 45 deg
-     - 79.4
-     - 79
-     - 82
-     - 81.5
-     - 80.1
+     - 79.5
+     - 79.1
+     - 82.3
+     - 81.8
+     - 80.6
      - 78.9
    * - settling_error
      - ``settle.error_pct``
      - <= 0.1 %
-     - 0.00876
-     - 0.0617
-     - 0.0969
-     - 0.0528
-     - 0.0377
-     - 0.0039
+     - 0.00817
+     - 0.00556
+     - 0.0319
+     - 0.00264
+     - 0.00854
+     - 0.00167
    * - bias_startup
      - ``bias.startup_us``
      - <= 10 us
@@ -135,95 +135,95 @@ bound is marked fail, and one that is absent from its log is marked missing.
    * - sample_input_error
      - ``sample.input_error_pct``
      - <= 0.5 % FS
-     - 0.183
-     - 0.232
-     - 0.0633
-     - 0.376
-     - 0.166
-     - 0.27
+     - 0.245
+     - 0.275
+     - 0.378
+     - 0.295
+     - 0.381
+     - 0.234
    * - gated_phase_lag
      - ``sample.gated_lag_ns``
      - >= 0.5 ns
-     - 2.07
-     - 1.21
-     - 1.59
-     - 0.994
-     - 2.1
-     - 1.1
+     - 2
+     - 1.12
+     - 1.5
+     - 0.865
+     - 1.95
+     - 0.998
    * - gated_phase_gap
      - ``sample.gated_gap_ns``
      - >= 0.5 ns
-     - 1.87
-     - 1.02
-     - 1.5
-     - 0.857
-     - 1.84
-     - 1.01
+     - 1.98
+     - 1.18
+     - 1.49
+     - 0.94
+     - 1.88
+     - 1.09
    * - fs4_error
      - ``sample.fs4_error_pct``
      - not judged
-     - -0.183
-     - -0.123
-     - -0.0633
-     - 0.0311
-     - -0.166
-     - -0.133
+     - -0.245
+     - -0.24
+     - -0.378
+     - -0.121
+     - -0.381
+     - -0.234
    * - pin_p0125_error
      - ``sample.pin_p0125_error_pct``
      - not judged
-     - 0.027
-     - 0.0576
-     - 0.00312
-     - 0.0973
-     - -0.0028
-     - 0.0847
+     - -0.11
+     - 0.122
+     - 0.0222
+     - -0.229
+     - -0.254
+     - 0.00722
    * - pin_n0125_error
      - ``sample.pin_n0125_error_pct``
      - not judged
-     - -0.0148
-     - -0.0624
-     - -0.0269
-     - -0.052
-     - 0.00357
-     - -0.069
+     - 0.128
+     - -0.207
+     - 0.139
+     - 0.026
+     - -0.251
+     - -0.168
    * - pin_p0375_error
      - ``sample.pin_p0375_error_pct``
      - not judged
-     - 0.033
-     - 0.123
-     - 0.0514
-     - 0.196
-     - 0.0192
-     - 0.147
+     - 0.158
+     - -0.089
+     - -0.03
+     - 0.211
+     - 0.0858
+     - 0.121
    * - pin_n0375_error
      - ``sample.pin_n0375_error_pct``
      - not judged
-     - -0.0351
-     - -0.152
-     - -0.0541
-     - -0.237
-     - -0.00781
-     - -0.171
+     - 0.11
+     - -0.275
+     - 0.0217
+     - -0.0611
+     - -0.153
+     - -0.113
    * - pin_p0625_error
      - ``sample.pin_p0625_error_pct``
      - not judged
-     - 0.088
-     - 0.232
-     - 0.026
-     - 0.376
-     - 0.0316
-     - 0.27
+     - 0.084
+     - 0.0801
+     - 0.0103
+     - 0.155
+     - -0.221
+     - 0.135
    * - pin_n0625_error
      - ``sample.pin_n0625_error_pct``
      - not judged
-     - -0.0813
-     - -0.19
-     - -0.0237
-     - -0.375
-     - -0.0154
-     - -0.238
+     - -0.00449
+     - -0.222
+     - -0.156
+     - -0.295
+     - 0.0419
+     - -0.015
 
-Made by ``make crossed`` on revision 39d69ed with uncommitted changes, from the logs in
+Made by ``make crossed`` on revision ea8136d with uncommitted changes, from the logs in
 ``build/crossed/BENCH/spec/BENCH/CORNER``.
 
 Current into vcm
