@@ -248,74 +248,74 @@ the well.
      - overload, ``ff_hot``
    * - mean current drawn from the vcm source
      - uA
-     - -5.05
-     - -10.9
-     - 0.428
-     - -62.7
+     - -5.08
+     - -11.4
+     - 0.461
+     - -64
    * - peak current drawn from the vcm source
      - uA
-     - 96.1
-     - 928
-     - 57
-     - 46.7
+     - 90.1
+     - 916
+     - 54.8
+     - 34.9
    * - peak current returned into the vcm source
      - uA
-     - 74.5
-     - 538
-     - 46.1
-     - 148
+     - 74.6
+     - 539
+     - 46.3
+     - 146
    * - largest one-clock mean returned into the vcm source
      - uA
      - 69.4
      - 473
-     - 0.0793
-     - 74.1
+     - 0.0956
+     - 73.2
    * - mean current of all vcm wells
      - uA
-     - 0.000361
-     - 2.73
-     - 0.0281
-     - 62.8
+     - 3.18e-05
+     - 3.07
+     - 0.0295
+     - 64.3
    * - peak current of all vcm wells
      - uA
-     - 3.91
-     - 693
-     - 6.87
-     - 563
+     - 0.734
+     - 841
+     - 7.7
+     - 577
    * - peak well current, stage-1 switches
      - uA
-     - 5.95e-06
-     - 4.7
-     - 0.0119
-     - 38.6
+     - 9e-06
+     - 8.13
+     - 0.013
+     - 41.1
    * - peak well current, stage-2 switches
      - uA
-     - 0.0178
-     - 415
-     - 0.0548
-     - 83.8
+     - 0.00595
+     - 419
+     - 0.0701
+     - 91.8
    * - peak well current, OTA1 CMFB switches
      - uA
-     - 0.00772
-     - 84.4
-     - 0.0237
-     - 37.1
+     - 0.00258
+     - 100
+     - 0.0303
+     - 40.7
    * - peak well current, OTA2 CMFB switches
      - uA
-     - 3.91
-     - 564
-     - 6.87
-     - 435
+     - 0.734
+     - 669
+     - 7.69
+     - 441
    * - highest stage-1 output
      - V
-     - 1.6
-     - 1.65
-     - 1.63
-     - 1.63
+     - 1.57
+     - 1.66
+     - 1.64
+     - 1.64
    * - highest stage-2 output
      - V
+     - 1.73
      - 1.77
-     - 1.76
      - 1.79
      - 1.79
 
@@ -328,121 +328,106 @@ The gates whose wells carry more than 0.1 uA at their peak in either run are lis
      - Peak at ``ss_cold`` (uA)
      - Peak at ``ff_hot`` (uA)
    * - ``xcore.xint2.xota.xmw10``
-     - 6.87
-     - 435
+     - 7.69
+     - 441
    * - ``xcore.xint2.xota.xmw12``
      - below 0.1
-     - 286
+     - 325
    * - ``xcore.xint2.xca1p``
      - below 0.1
-     - 114
+     - 149
    * - ``xcore.xint2.xca1n``
      - below 0.1
      - 110
    * - ``xcore.xint2.xca2n``
      - below 0.1
-     - 109
+     - 105
    * - ``xcore.xint2.xca2p``
      - below 0.1
-     - 102
+     - 101
    * - ``xcore.xint1.xota.xmw10``
      - below 0.1
-     - 50.8
+     - 66.8
    * - ``xcore.xint1.xota.xmw12``
      - below 0.1
-     - 33.7
+     - 45.1
    * - ``xcore.xint2.xota.xmw2``
      - below 0.1
-     - 7.74
-   * - ``xcore.xint1.xota.xmw2``
-     - below 0.1
-     - 7.45
-   * - ``xcore.xint1.xinp4``
-     - below 0.1
-     - 7.34
+     - 7.63
    * - ``xcore.xint1.xinp1``
      - below 0.1
-     - 7.34
+     - 7.35
+   * - ``xcore.xint1.xinp4``
+     - below 0.1
+     - 7.35
    * - ``xcore.xint1.xinp2``
      - below 0.1
-     - 7.34
+     - 7.35
    * - ``xcore.xint1.xinp3``
      - below 0.1
-     - 7.34
-   * - ``xcore.xint1.xota.xmw4``
+     - 7.35
+   * - ``xcore.xint1.xota.xmw2``
      - below 0.1
-     - 3.21
+     - 7.32
    * - ``xcore.xint2.xota.xmw4``
      - below 0.1
-     - 3.13
-   * - ``xcore.xint1.xfs4p1``
-     - below 0.1
-     - 2.99
-   * - ``xcore.xint1.xfs4p2``
-     - below 0.1
-     - 2.99
-   * - ``xcore.xint1.xfs4p3``
-     - below 0.1
-     - 2.99
+     - 4.42
    * - ``xcore.xint1.xzerop``
      - below 0.1
-     - 2.99
-   * - ``xcore.xint1.xsum2n``
+     - 3.31
+   * - ``xcore.xint1.xfs4p2``
      - below 0.1
-     - 1.1
-   * - ``xcore.xint1.xsum1n``
+     - 3.31
+   * - ``xcore.xint1.xfs4p1``
      - below 0.1
-     - 1.1
-   * - ``xcore.xint2.xcb0p``
+     - 3.31
+   * - ``xcore.xint1.xfs4p3``
      - below 0.1
-     - 0.763
-   * - ``xcore.xint1.xinn1``
+     - 3.31
+   * - ``xcore.xint1.xota.xmw4``
      - below 0.1
-     - 0.587
-   * - ``xcore.xint1.xinn3``
-     - below 0.1
-     - 0.587
-   * - ``xcore.xint1.xinn2``
-     - below 0.1
-     - 0.587
-   * - ``xcore.xint1.xinn4``
-     - below 0.1
-     - 0.587
-   * - ``xcore.xint1.xfs4n1``
-     - below 0.1
-     - 0.587
-   * - ``xcore.xint1.xfs4n2``
-     - below 0.1
-     - 0.587
-   * - ``xcore.xint1.xfs4n3``
-     - below 0.1
-     - 0.587
-   * - ``xcore.xint1.xzeron``
-     - below 0.1
-     - 0.587
-   * - ``xcore.xint2.xcb0n``
-     - below 0.1
-     - 0.386
+     - 3.29
    * - ``xcore.xint1.xsum2p``
      - below 0.1
-     - 0.359
+     - 1.71
    * - ``xcore.xint1.xsum1p``
      - below 0.1
-     - 0.359
+     - 1.71
+   * - ``xcore.xint1.xsum1n``
+     - below 0.1
+     - 1.56
+   * - ``xcore.xint1.xsum2n``
+     - below 0.1
+     - 1.56
+   * - ``xcore.xint1.xcmp``
+     - below 0.1
+     - 0.857
+   * - ``xcore.xint1.xcmn``
+     - below 0.1
+     - 0.748
+   * - ``xcore.xint2.xcb0p``
+     - below 0.1
+     - 0.711
+   * - ``xcore.xint2.xcb0n``
+     - below 0.1
+     - 0.493
+   * - ``xcore.xint2.xshare2p``
+     - below 0.1
+     - 0.491
+   * - ``xcore.xint2.xshare2n``
+     - below 0.1
+     - 0.377
+   * - ``xcore.xint2.xcc2.xc0p``
+     - below 0.1
+     - 0.118
    * - ``xcore.xint2.xcc3.xc0p``
      - below 0.1
      - 0.118
    * - ``xcore.xint2.xcc1.xc0p``
      - below 0.1
      - 0.118
-   * - ``xcore.xint2.xcc2.xc0p``
-     - below 0.1
-     - 0.118
-   * - ``xcore.xint1.xcmn``
-     - below 0.1
-     - 0.113
 
-Made by ``make vcm-well`` on revision 39d69ed with uncommitted changes, from the logs in
+Made by ``make vcm-well`` on revision 44ce35c with uncommitted changes, from the logs in
 ``build/vcm-well/spec/vcmwell/CORNER``.
 
 Comparator threshold mismatch

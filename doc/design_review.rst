@@ -133,7 +133,7 @@ test that covers it now, or the pending entry that will.
      - The pmos wells of the mid-rail gates sit on vcm and are forward biased when a plate rises
        above vcm, most at power-up and overload.
      - minor
-     - Measured by the vcmwell deck: in overload at ff_hot about 63 uA flows into the external
+     - Measured by the vcmwell deck: in overload at ff_hot about 64 uA flows into the external
        vcm through the pin gates, the Ca switches and the CMFB switches of both amplifiers, and
        17 to 36 uA a clock at power-up. Not mended yet, so it stands in signoff/pending.
      - power-up and overload runs of the vcmwell deck at ss_cold and ff_hot

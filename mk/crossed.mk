@@ -3,7 +3,7 @@ CROSSED_CORNERS := ss_85c_1v62,ss_m40c_1v98,ff_85c_1v62,ff_m40c_1v98,ss_m40c_1v6
 CROSSED_BENCHES := ota settle sample comparator bias clockgen
 CROSSED_JOBS ?= 2
 
-.PHONY: crossed vcm-well comparator-mismatch
+.PHONY: crossed vcm-well comparator-mismatch code-extremes
 
 # A bench that fails keeps its folder and exit status, and the table
 # script then fails the target on its missing figures.
@@ -15,8 +15,10 @@ crossed: netlists layout
 	done
 	$(PYTHON) -m liamash.crossed crossed --runs build/crossed --corners $(CROSSED_CORNERS)
 
-vcm-well: netlists layout
-	@signoff sim $(CROSSED_CONFIG) vcmwell --corner ss_cold,ff_hot -j $(CROSSED_JOBS) --out build/vcm-well; \
+# The deck reads the junction currents of named devices, which only the schematic keeps, so it
+# runs with --schematic.
+vcm-well: netlists
+	@signoff sim $(CROSSED_CONFIG) vcmwell --corner ss_cold,ff_hot --schematic -j $(CROSSED_JOBS) --out build/vcm-well; \
 		status=$$?; mkdir -p build/vcm-well; echo $$status > build/vcm-well/exit_status
 	$(PYTHON) -m liamash.crossed vcm-well --runs build/vcm-well
 
@@ -25,3 +27,12 @@ comparator-mismatch: netlists layout
 	@signoff sim $(CROSSED_CONFIG) threshold -j $(CROSSED_JOBS) --out build/comparator-mismatch; \
 		status=$$?; mkdir -p build/comparator-mismatch; echo $$status > build/comparator-mismatch/exit_status
 	$(PYTHON) -m liamash.crossed mismatch --runs build/comparator-mismatch
+
+# Both test codes at the first CODE_SAMPLES mismatch samples at tt. The offset row's 30 samples
+# put the most negative stage-1 offset at sample 1 and the most positive at sample 7. A sample
+# outside a row's bound makes signoff exit 1, so the code lines decide.
+CODE_SAMPLES ?= 7
+
+code-extremes: netlists layout logic-vvp
+	-signoff sim $(CROSSED_CONFIG) testmode --samples $(CODE_SAMPLES) -j $(CROSSED_JOBS) --out build/code-extremes
+	@grep -H '^code = ' build/code-extremes/spec/testmode/*/post.log || { echo "code-extremes: no code was read"; exit 1; }

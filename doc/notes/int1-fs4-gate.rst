@@ -32,3 +32,10 @@ charge taken from the taps grows. The remaining -1.4% at ss_cold is mostly the s
 voltages, which a ladder of lower resistance would reduce at the cost of reference current.
 With three units the whole sample bench reads -0.42% of the code at tt, -1.38% at ss_cold and
 -0.02% at ff_hot.
+
+On the extraction of the drawn integrator the same bench reads -0.81% of the code at tt, -2.29%
+at ss_cold and -0.42% at ff_hot (CI run of revision 44ce35c), and the gain code reads -1.04%,
+-2.08% and 0%. The wiring on the top plates adds to what each opening must move, so the
+project's row on the sampled input (0.5% FS, 2% of the code) is missed at ss_cold by 0.07% FS
+and stands in signoff/pending. A ladder of lower resistance, or +FS/4 taps placed where one of
+the two devices of each gate is well on at 1.62 V, are the next things to try.

@@ -9,20 +9,20 @@ the output shaped by (1 - z^-1) and needs no calibration. The design point is 58
 returns a serial gain-check code to a production tester.
 
 ```
- inp,inn  vcm  fs/4 taps
+ inp,inn  vcm  +FS/4 taps (decoupled)
     |      |      |
-  [ input mux ]<--------------------- sel_in, sel_zero, sel_fs4 ----+
-    |                                                               |
-  [ stage-1 integrator: OTA1, Cs1, Ci1 ]--v1--[ comparator ]--y1--+ |
-    ^  1-bit DAC: Cs1 to vrefp/vrefn          |                   | |
-    +-----------------------------------------+-------------------+ |
-                                         v1 (Ca), y1 DAC (Cb)       |
-  [ stage-2 integrator: OTA2, Ca, Cb, Cc, Ci2 ]--v2--[ 3 comparators ]--t1,t2,t3
-    ^  2-bit thermometer DAC: 3 x Cc/3 to vrefp/vrefn       ^       |
-    +-------------------------------------------------------|-------+
-                                         [ res_high_po ladder ]
-  clk --[ clock generator ]-- phases     [ cascode bias ]-- OTA1, OTA2
-  y1, t1..t3 --[ logic, SystemVerilog ]-- y1_out, y2_out[1:0], tdo, tvalid
+  [ stage-1 sampling gates, each on phi1d gated by its select ]<--- sel_in, sel_zero, sel_fs4 --+
+    |                                                                                          |
+  [ stage-1 integrator: OTA1, Cs1, Ci1 ]--v1--[ comparator ]--y1--+                            |
+    ^  1-bit DAC: Cs1 to vrefp/vrefn          |                   |                            |
+    +-----------------------------------------+-------------------+                            |
+                                         v1 (Ca), y1 DAC (Cb)                                  |
+  [ stage-2 integrator: OTA2, Ca, Cb, Cc, Ci2 ]--v2--[ 3 comparators ]--t1,t2,t3               |
+    ^  2-bit thermometer DAC: 3 x Cc/3 to vrefp/vrefn       ^       |                          |
+    +-------------------------------------------------------|-------+                          |
+                                         [ res_high_po ladder ]                                |
+  clk --[ clock generator ]-- phases     [ cascode bias ]-- OTA1, OTA2                         |
+  y1, t1..t3 --[ logic, SystemVerilog ]-- y1_out, y2_out[1:0], tdo, tvalid, selects -----------+
 ```
 
 The two streams leave the block raw: y1 from the stage-1 comparator and the 2-bit code of the
@@ -32,56 +32,81 @@ Y = z^-1 Y1 + (1 - z^-1) Y2, which cancels the stage-1 error and leaves the flas
 
 ## Results
 
-This is the first cut on transistors. Every figure below is from the schematic netlists (leaf
-cells from xschem with junction areas and estimated wire loads, no layout), at the typical corner
-tt (1.8 V, 27 C) unless the table says otherwise, and names the run that made it. Each run is
-`signoff sim signoff/liamash.toml BENCH --corner CORNER` on the netlists of this revision (the
-offset with `--samples 30`); the stretch and design figures come from the same benches.
+Every figure below comes from the CI run of this revision (`make test`, which runs
+`signoff run signoff/liamash.toml`), unless the row names another run. In every bench that
+holds it, liamash_int1 is simulated from its extraction (capacitance only). The other blocks are
+schematic netlists with junction areas and estimated wire loads, so signoff prints "met on the
+schematic". The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high) and ff_hot
+(1.98 V, 85 C, passives low).
 
-| row or figure | limit | result | corners | run |
-|---|---|---|---|---|
-| SNDR, whole core with logic, -3 dBFS, 5 cycles in 512 clocks (function_typical) | >= 58 dB | 71.9 dB | tt | sine bench, schematic |
-| the same at every corner (function) | >= 58 dB | 71.9 dB, 58.0 dB, 73.4 dB | tt, ss_cold, ff_hot | sine bench, schematic |
-| supply current, reference excluded (supply_current) | <= 280 uA | 251.8 uA | tt | idd bench, schematic |
-| reference current from vrefp | reported | 8.5 uA | tt | idd bench, schematic |
-| gain-check code at +FS/4, error against 192 (gain_check) | +-4% | +1.0% (194), -15.6% (162), 0.0% (192) | tt, ss_cold, ff_hot | testmode bench, schematic |
-| stage-1 settling error, largest step, real clock generator (settling_error) | <= 0.1% | 0.050%, 0.019%, 0.042% | tt, ss_cold, ff_hot | settle bench, schematic |
-| stage-1 integration window, phi2d rise to phi2 fall | | 59.3, 57.9, 60.0 ns | tt, ss_cold, ff_hot | settle bench, schematic |
-| stage-1 input offset, 30 fixed-seed samples (offset) | +-5 mV | -2.27 to +1.93 mV, sigma 0.91 mV | tt | offset bench, schematic |
-| bias start-up after the supply reaches 90% (bias_startup) | <= 10 us | 0, 0.04, 0 us | tt, ss_cold, ff_hot | bias bench, schematic |
-| bias outputs ibias1, ibias2 | | 5.00 / 3.33 uA (3.85 / 2.56 at ss_cold, 6.61 / 4.39 at ff_hot) | all three | bias bench, schematic |
-| comparator decision at 1 mV (decision_time, stretch) | <= 5 ns | 1.47, 2.39, 1.22 ns | tt, ss_cold, ff_hot | comparator bench, schematic |
-| comparator hysteresis | <= 5 mV | 0.04 mV | all three | comparator bench, schematic |
-| stage-1 OTA DC gain with the CMFB switching (ota_dc_gain) | >= 56 dB | 71.5, 76.9, 70.5 dB | tt, ss_cold, ff_hot | ota bench, schematic |
-| differential phase margin, worst of OTA1 and OTA2 in both phases (ota_phase_margin) | >= 60 deg | 77.2, 79.0, 77.9 deg | tt, ss_cold, ff_hot | ota bench, schematic |
-| common-mode phase margin, worst of both amplifiers (cmfb_phase_margin) | >= 45 deg | 80.4, 77.8, 81.7 deg | tt, ss_cold, ff_hot | ota bench, schematic |
-| OTA1 gm, tail current, unity-gain frequency | | 331 uS, 38.5 uA, 22.8 MHz (280 uS, 25.5 uA, 19.7 MHz at ss_cold) | | ota bench, schematic |
-| model rows (sndr, dynamic_range, model_agreement) | | not built | | pending |
-| logic rows (logic_bench, logic_reset, flow_violations, flow_slack) | | not built as signoff benches | | pending |
+| row or figure | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| stage-1 OTA DC gain (ota_dc_gain) | >= 56 dB | 68.5 | 64.7 | 68.5 | extracted int1 |
+| the same at ff_hot with 1.62 V (ota_dc_gain_ff_low_supply, project row) | >= 56 dB | | | 53.7, missed, pending | extracted int1 |
+| stage-1 settling error, largest step (settling_error) | <= 0.1% | 0.0014 | 0.048 | 0.008 | extracted int1 |
+| differential phase margin, worst of OTA1 and OTA2 (ota_phase_margin) | >= 60 deg | 70.7 | 71.6 | 71.6 | schematic loop copies |
+| common-mode phase margin (cmfb_phase_margin) | >= 45 deg | 80.6 | 78.3 | 82.1 | schematic loop copies |
+| SNDR, whole core with logic, -3 dBFS, 5 cycles in 1024 clocks (function_typical, function) | >= 58 dB | 68.6 | 66.4 | 68.4 | extracted int1 |
+| in-band HD3 of the same record | | -70.3 dBc | -73.2 dBc | -71.4 dBc | extracted int1 |
+| gain-check code, error against 192 (gain_check) | +-4% | 190, -1.04% | 188, -2.08% | 192, 0% | extracted int1 |
+| supply current, reference excluded (supply_current) | <= 280 uA | 270.5 | | | extracted int1 |
+| reference current from vrefp, into vrefn | | 9.3, 8.7 uA | | | extracted int1 |
+| stage-1 input offset, 30 fixed-seed samples (offset) | +-5 mV | -2.04 to +1.89 mV | | | extracted int1 |
+| sampled input error, worst of +FS/4 and six pin levels (sample_input_error, project row) | <= 0.5% FS | 0.20 | 0.57, missed, pending | 0.17 | extracted int1 |
+| gated sampling phase after phi1, and its gap to phi2 (project rows, ns) | >= 0.5 ns | 1.33, 1.33 | 1.95, 1.87 | 1.00, 1.09 | extracted int1 |
+| bias start-up (bias_startup) | <= 10 us | 0 | 0.04 | 0 | schematic |
+| comparator decision at 1 mV (decision_time, stretch) | <= 5 ns | 1.47 | 2.36 | 1.21 | schematic |
+| zero code, tm = 01 (`make zero-code`) | | -2 | | | extracted int1 |
+| model rows (sndr, dynamic_range, model_agreement) | | not built | | | pending |
+| logic rows (logic_bench, logic_reset, flow_violations, flow_slack) | | not built | | | pending |
 
-CPU time of a whole-core clock, from the analysis time that ngspice reports for the idd bench
-(48 clocks, the core alone): 4.2 s at tt (202 s, with eight other runs on the machine) and 3.5 s
-at ss_cold (170 s, with four others). With the test-mode logic in the same transient a clock costs
-8.9 s at tt (testmode bench, 320 clocks, 2861 s with eight runs sharing the machine), because the co-simulation more than doubles the
-time points. The sine record was therefore cut to 512 clocks, and the sine and testmode jobs still
-run far over the 25-minute aim for one CI job. A whole CI run has not been timed yet. With eight
-runs sharing the machine, the sine job took 4493 s of analysis at tt (75 min) and the testmode
-job 3124 s at ss_cold.
+The tester's gain from the two codes at tt is (190 + 2) / 192 = 1.000. The +FS/4 code at ss_cold
+is 2.1% low because the +FS/4 taps at 0.825 V and 0.975 V are sampled in weak inversion at
+1.62 V and -40 C (doc/notes/int1-fs4-gate.rst).
+
+### Drawn integrator
+
+liamash_int1 is drawn by layout/liamash_int1.tcl with the kit's device generators in Magic
+(`make layout`, doc/liamash_int1_layout.png). Cs1 and Ci1 of both sides form a 5 x 2 common
+centroid MIM array in a ring of dummies, the input pair is a common-centroid quad with dummies,
+and the folding sources and sinks are interdigitated. `signoff run signoff/liamash_int1.toml`
+gives zero DRC errors in KLayout and Magic, an LVS match (120 devices, 25 ports) and 3489 fF of
+extracted wiring. Its area is 89,450 um2 (about 250 x 360 um). Its settling row counts only once
+the other blocks of the settle bench are drawn too, so that item stands in signoff/pending while
+the extracted figure above is judged in its schematic item.
+
+### Runs outside CI
+
+| run | result |
+|---|---|
+| `make crossed`, six crossed corners | every row met but the DC gain at ff, 85 C, 1.62 V (53.7 dB); doc/crossed_corners.rst |
+| `make vcm-well` | about 64 uA into the external vcm in overload at ff_hot and 17 to 36 uA a clock at power-up; not mended, pending |
+| `make comparator-mismatch`, 30 samples at tt | stage-1 threshold sigma 1.74 mV, flash 1.89 mV (plan: 3 mV) |
+| `make code-extremes`, codes at the samples of extreme stage-1 offset | CODE_EXTREMES |
+
+### CPU and CI time
+
+With `set xtrtol=7` in the decks with the logic and `option klu` in the whole-core transients, a
+whole-core clock costs about the same with the logic as without it (doc/notes/sim-settings.rst).
+In the CI run, with up to eight runs sharing the eight cores, the 1050-clock sine record took
+1654 s of analysis at tt (1.57 s a clock) and 1693 s at ss_cold (1.61 s), and the 320-clock
+testmode record 551 s at tt (1.72 s). CI_TIME
 
 ## Blocks
 
 | cell | form | contents |
 |---|---|---|
-| liamash_ota | xschem | folded cascode, NMOS input pair, switched-capacitor CMFB; every current mirrors ibias |
+| liamash_ota | xschem | folded cascode, NMOS input pair (W 60 L 1.65), switched-capacitor CMFB; every current mirrors ibias |
 | liamash_tg | xschem | transmission gate |
 | liamash_dacdrv | xschem | routes one DAC element to vrefp or vrefn during phi2d |
 | liamash_comparator | xschem | StrongARM with a signal and a reference pair, reset on every node, SR latch |
 | liamash_clockgen | xschem | non-overlapping two-phase generator with delayed phases and the comparator clock |
 | liamash_bias | xschem | self-biased cascode constant-gm bias on res_high_po, with start-up |
-| liamash_ladder | xschem | 24 res_high_po units from vrefn to vrefp, MIM on the flash taps |
-| liamash_int1 | SPICE | stage 1: OTA1, Cs1 = 250 fF, Ci1 = 1 pF, input and DAC switches |
+| liamash_ladder | xschem | 24 res_high_po units from vrefn to vrefp, MIM on the flash and +FS/4 taps |
+| liamash_int1 | SPICE, drawn | stage 1: OTA1, Cs1 = 250 fF, Ci1 = 1 pF, DAC switches, and the input selection as the sampling gates (pins 4 units, vcm 1, +FS/4 taps 3); drawn by layout/liamash_int1.tcl in Magic |
 | liamash_int2 | SPICE | stage 2: OTA2 at two thirds of the bias, Ca, Cb, Cc, Ci2 on 41.7 fF units |
-| liamash_core | SPICE | both integrators, four comparators, ladder, clock generator, bias, input mux |
+| liamash_phase_gate | SPICE | a gated copy of phi1d and its complement for each sampling gate, and the select inverters |
+| liamash_core | SPICE | both integrators, four comparators, ladder, clock generator, bias, select gating |
 | liamash_logic | SystemVerilog | tm synchronizer, test-mode sequence, recombination, selects, registered streams |
 | liamash_logic_io | SPICE | the logic in ngspice through d_cosim and Icarus, each output through two inverters |
 
@@ -106,12 +131,22 @@ falls. The tester's gain is (code at 10 minus code at 01) / 192.
 
 Two commands set up and run everything on a machine with the tools below:
 
-    make main        # builds the netlists and the logic, runs the whole core at tt and prints its SNDR
+    make main        # builds the netlists, the layout and the logic, runs the whole core at tt and prints its SNDR
     make test        # unit tests of the measurement code, then `signoff run` on each configuration
 
 `bash .ci/run` installs the packages that the project uses and then runs `make test`.
-While designing, `make bench BENCH=settle CORNER=ss_cold` runs one bench at one corner, and
-`make zero-code` runs the testmode record with tm = 01, whose code is ideally 0.
+While designing, `make bench BENCH=settle CORNER=ss_cold` runs one bench at one corner. These
+targets run outside CI, and their results are recorded in the files named:
+
+| target | runs | recorded in |
+|---|---|---|
+| `make layout` | the Magic script of liamash_int1, into build/layout/liamash_int1.gds | |
+| `make layout-png` | the picture of the layout | doc/liamash_int1_layout.png |
+| `make crossed` | ota, settle, sample, comparator, bias and clockgen at six crossed corners | doc/crossed_corners.rst |
+| `make vcm-well` | power-up and overload of the whole core at ss_cold and ff_hot, current into vcm | doc/crossed_corners.rst |
+| `make comparator-mismatch` | 30 fixed-seed samples of the stage-1 and flash thresholds at tt | doc/crossed_corners.rst |
+| `make zero-code` | the testmode record with tm = 01, whose code is ideally 0 | this file |
+| `make code-extremes` | both test codes at the first seven mismatch samples at tt, which hold the extremes of the stage-1 offset | this file |
 
 ## Tools
 
@@ -120,17 +155,22 @@ While designing, `make bench BENCH=settle CORNER=ss_cold` runs one bench at one 
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 | ngspice 45 with XSPICE d_cosim | every bench |
 | Icarus Verilog | the test-mode logic inside the transient (d_cosim) |
-| xschem | netlists of the leaf cells |
+| xschem | netlists of the leaf cells, and their LVS views without wire loads |
+| Magic, netgen, KLayout | layout of liamash_int1, its extraction, LVS and DRC (through signoff) |
 | SKY130 (sky130A under PDK_ROOT) | devices nfet_01v8, pfet_01v8, cap_mim_m3_1, res_high_po |
 | Python 3 with NumPy, pytest | measurement code and its tests |
 
 `signoff run signoff/liamash.toml` judges every row of the specification at the corners tt,
-ss_cold and ff_hot. The rows not met yet and the parts not built yet are listed, each with its
-reason, in signoff/pending, which CI prints. While any row stands there the verdict is
+ss_cold and ff_hot, with liamash_int1 simulated from its extraction in every bench that holds it.
+`signoff run signoff/liamash_int1.toml` checks the drawn integrator: DRC in KLayout and Magic,
+LVS in netgen, the capacitance extraction, and its settling on the extraction at every corner.
+The rows not met yet and the parts not built yet are listed, each with its reason, in
+signoff/pending, which CI prints. While any row stands there the verdict is
 SIGNOFF OPEN, which is not a sign-off.
 
 ## Documents
 
-doc/design_review.rst keeps the failing cases found in the plan and the test or run that covers
-each. doc/notes/ holds a short note for each design failure met while building the blocks, with
-its cause and fix.
+doc/design_review.rst keeps the failing cases found in the plan and in the first cut, and the
+test or run that covers each. doc/crossed_corners.rst holds the runs outside CI that its make
+targets write. doc/notes/ holds a short note for each design failure met while building the
+blocks, with its cause and fix.
