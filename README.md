@@ -82,7 +82,7 @@ the extracted figure above is judged in its schematic item.
 | `make crossed`, six crossed corners | every row met but the DC gain at ff, 85 C, 1.62 V (53.7 dB); doc/crossed_corners.rst |
 | `make vcm-well` | about 64 uA into the external vcm in overload at ff_hot and 17 to 36 uA a clock at power-up; not mended, pending |
 | `make comparator-mismatch`, 30 samples at tt | stage-1 threshold sigma 1.74 mV, flash 1.89 mV (plan: 3 mV) |
-| `make code-extremes`, codes at the samples of extreme stage-1 offset | CODE_EXTREMES |
+| `make code-extremes`, both codes at mismatch samples 1 to 7 at tt | sample 1 (offset -2.04 mV): gain code 186 (-3.1%), zero code -2, tester's gain 0.979; sample 7 (+1.89 mV): 192 and 0, gain 1.000; samples 2 to 6: gain codes 186 to 192, zero codes -4 to 2 |
 
 ### CPU and CI time
 
