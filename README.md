@@ -32,7 +32,7 @@ Y = z^-1 Y1 + (1 - z^-1) Y2, which cancels the stage-1 error and leaves the flas
 
 ## Results
 
-Every figure below comes from the CI run of this revision (`make test`, which runs
+Every figure below comes from the CI run of revision f3e3f89 (`make test`, which runs
 `signoff run signoff/liamash.toml`), unless the row names another run. In every bench that
 holds it, liamash_int1 is simulated from its extraction (capacitance only). The other blocks are
 schematic netlists with junction areas and estimated wire loads, so signoff prints "met on the
@@ -80,7 +80,7 @@ the extracted figure above is judged in its schematic item.
 | run | result |
 |---|---|
 | `make crossed`, six crossed corners | every row met but the DC gain at ff, 85 C, 1.62 V (53.7 dB); doc/crossed_corners.rst |
-| `make vcm-well` | about 64 uA into the external vcm in overload at ff_hot and 17 to 36 uA a clock at power-up; not mended, pending |
+| `make vcm-well`, liamash_int1 as its schematic because the deck reads device currents | about 64 uA into the external vcm in overload at ff_hot and 17 to 36 uA a clock at power-up; not mended, pending |
 | `make comparator-mismatch`, 30 samples at tt | stage-1 threshold sigma 1.74 mV, flash 1.89 mV (plan: 3 mV) |
 | `make code-extremes`, both codes at mismatch samples 1 to 7 at tt | sample 1 (offset -2.04 mV): gain code 186 (-3.1%), zero code -2, tester's gain 0.979; sample 7 (+1.89 mV): 192 and 0, gain 1.000; samples 2 to 6: gain codes 186 to 192, zero codes -4 to 2 |
 
@@ -88,9 +88,14 @@ the extracted figure above is judged in its schematic item.
 
 With `set xtrtol=7` in the decks with the logic and `option klu` in the whole-core transients, a
 whole-core clock costs about the same with the logic as without it (doc/notes/sim-settings.rst).
-In the CI run, with up to eight runs sharing the eight cores, the 1050-clock sine record took
-1654 s of analysis at tt (1.57 s a clock) and 1693 s at ss_cold (1.61 s), and the 320-clock
-testmode record 551 s at tt (1.72 s). CI_TIME
+The whole `bash .ci/run` on a clean clone of revision f3e3f89, with an empty HOME and nothing
+else running on the 8-core machine, took 2881 s (48 min), of which the spec check of
+signoff/liamash.toml took 2748 s and signoff/liamash_int1.toml about 2 min. With up to eight runs
+sharing the cores, the 1050-clock sine record with the logic took 2185 s of analysis at tt
+(2.08 s a clock), 2249 s at ss_cold (2.14 s) and 2057 s at ff_hot (1.96 s), and the 320-clock
+testmode record 600 s at tt (1.88 s). The three sine records run side by side and set the length
+of CI, which is within the 90 minutes that the plan allows and over the specification's 30-minute
+aim, so ci_job_time stays in signoff/pending.
 
 ## Blocks
 
