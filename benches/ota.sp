@@ -215,6 +215,7 @@ ry1b y1b vdd 1k
 xgatein vdd 0 phi1d phi1db vdd 0 phi1d_in phi1db_in liamash_phase_gate
 xgatezero vdd 0 phi1d phi1db 0 vdd phi1d_zero phi1db_zero liamash_phase_gate
 xgatefs4 vdd 0 phi1d phi1db 0 vdd phi1d_fs4 phi1db_fs4 liamash_phase_gate
+* one line, so that signoff renames the inner nodes of the drawn integrator's extraction
 xint1 vdd 0 xp xn vcm vcm vcm vcm vcm ibt y1 phi1 phi1b phi1d_in phi1db_in phi1d_zero phi1db_zero phi1d_fs4 phi1db_fs4 phi2 phi2b phi2d phi2db v1p v1n liamash_int1
 xcmpt vdd 0 v1p v1n vcm vcm clkc qt qtb liamash_comparator
 cwv1p v1p 0 10f

@@ -24,6 +24,7 @@ rinn inn_src inn 1k
 xgatein vdd vss phi1d phi1db vdd vss phi1d_in phi1db_in liamash_phase_gate
 xgatezero vdd vss phi1d phi1db vss vdd phi1d_zero phi1db_zero liamash_phase_gate
 xgatefs4 vdd vss phi1d phi1db vss vdd phi1d_fs4 phi1db_fs4 liamash_phase_gate
+* one line, so that signoff renames the inner nodes of the drawn integrator's extraction
 xint1 vdd vss inp inn vcm vcm vrefp vrefn vcm ibias1 y1 phi1 phi1b phi1d_in phi1db_in phi1d_zero phi1db_zero phi1d_fs4 phi1db_fs4 phi2 phi2b phi2d phi2db v1p v1n liamash_int1
 .ic v(xint1.sump)=0.9 v(xint1.sumn)=0.9 v(xint1.xota.vctrl)=0.95
 xcmp1 vdd vss v1p v1n vcm vcm clkc q1 q1b liamash_comparator

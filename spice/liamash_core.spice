@@ -23,6 +23,7 @@ xgatezero vdd vss phi1d phi1db sel_zero sel_zerob phi1d_zero phi1db_zero liamash
 xgatefs4 vdd vss phi1d phi1db sel_fs4 sel_fs4b phi1d_fs4 phi1db_fs4 liamash_phase_gate
 
 * stage 1
+* one line, so that signoff renames the inner nodes of the drawn integrator's extraction
 xint1 vdd vss inp inn tap15 tap9 vrefp vrefn vcm ibias1 y1 phi1 phi1b phi1d_in phi1db_in phi1d_zero phi1db_zero phi1d_fs4 phi1db_fs4 phi2 phi2b phi2d phi2db v1p v1n liamash_int1
 xcmp1 vdd vss v1p v1n vcm vcm clkc y1 y1b liamash_comparator
 
