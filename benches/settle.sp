@@ -2,6 +2,12 @@ liamash settle: stage-1 integrator, largest step, end of phi2 against a held phi
 .include "$ROOT/spice/liamash_int1.spice"
 .include "$ROOT/spice/liamash_int2.spice"
 .include "$ROOT/spice/liamash_phase_gate.spice"
+.include "$ROOT/build/xschem/liamash_ota.spice"
+.include "$ROOT/build/xschem/liamash_tg.spice"
+.include "$ROOT/build/xschem/liamash_dacdrv.spice"
+.include "$ROOT/build/xschem/liamash_comparator.spice"
+.include "$ROOT/build/xschem/liamash_clockgen.spice"
+.include "$ROOT/build/xschem/liamash_bias.spice"
 
 .param period=125n steps=2
 

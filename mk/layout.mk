@@ -6,7 +6,7 @@ LVS_NETLISTS := $(CELLS:%=build/xschem_lvs/%.spice)
 
 all: layout
 
-layout: $(LAYOUT_GDS) lvs-netlists
+layout: $(LAYOUT_GDS) lvs-netlists build/lvs/liamash_int1.spice
 
 $(LAYOUT_GDS): layout/liamash_int1.tcl
 	@mkdir -p $(@D)
@@ -21,6 +21,13 @@ build/xschem_lvs/%.spice: cells/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set lvs_ignore 1; set undo_type memory' -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@
+
+# the integrator's schematic for the layout checks, with the LVS views of its leaf cells
+INT1_LEAVES := liamash_ota liamash_tg liamash_dacdrv
+
+build/lvs/liamash_int1.spice: spice/liamash_int1.spice $(INT1_LEAVES:%=build/xschem_lvs/%.spice)
+	@mkdir -p $(@D)
+	cat $^ >$@
 
 layout-png: doc/liamash_int1_layout.png
 

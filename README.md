@@ -71,9 +71,10 @@ liamash_int1 is drawn by layout/liamash_int1.tcl with the kit's device generator
 centroid MIM array in a ring of dummies, the input pair is a common-centroid quad with dummies,
 and the folding sources and sinks are interdigitated. `signoff run signoff/liamash_int1.toml`
 gives zero DRC errors in KLayout and Magic, an LVS match (120 devices, 25 ports) and 3489 fF of
-extracted wiring. Its area is 89,450 um2 (about 250 x 360 um). Its settling row counts only once
-the other blocks of the settle bench are drawn too, so that item stands in signoff/pending while
-the extracted figure above is judged in its schematic item.
+extracted wiring. Its area is 89,450 um2 (about 250 x 360 um). In that configuration the drawn
+integrator is the only cell. The settle bench takes the rest of the stage-1 loop (bias, clock
+generator, comparators and stage 2) from their schematic netlists, which signoff reports as
+devices in no layout, and judges the settling row on the extraction at every corner.
 
 ### Runs outside CI
 
