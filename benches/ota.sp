@@ -107,14 +107,14 @@ cwbotn botn vss 3f
 xcmp1 vdd vss outp outn vcm vcm clkc q1 q1b liamash_comparator
 cwq q1 vss 5f
 cwqb q1b vss 5f
-xca1p capt outp phi1d phi1db vcm vss liamash_tg
-xca2p capt vcm phi2d phi2db vcm vss liamash_tg
+xca1p capt outp phi1d phi1db vdd vss liamash_int2_gate
+xca2p capt vcm phi2d phi2db vdd vss liamash_int2_gate
 xcap sharep capt sky130_fd_pr__cap_mim_m3_1 w=4.42 l=4.42 m=12
-xsh1p sharep vcm phi1 phi1b vcm vss liamash_tg
-xca1n cant outn phi1d phi1db vcm vss liamash_tg
-xca2n cant vcm phi2d phi2db vcm vss liamash_tg
+xsh1p sharep vcm phi1 phi1b vdd vss liamash_int2_gate
+xca1n cant outn phi1d phi1db vdd vss liamash_int2_gate
+xca2n cant vcm phi2d phi2db vdd vss liamash_int2_gate
 xcan sharen cant sky130_fd_pr__cap_mim_m3_1 w=4.42 l=4.42 m=12
-xsh1n sharen vcm phi1 phi1b vcm vss liamash_tg
+xsh1n sharen vcm phi1 phi1b vdd vss liamash_int2_gate
 cwv1p outp vss 10f
 cwv1n outn vss 10f
 .ends stage1_loop
@@ -127,28 +127,28 @@ xota vdd vss inp inn outp outn vcm ibias phi1 phi1b phi2 phi2b liamash_ota
 xprobe sumn sump inn inp outp outn xota.vctrl xota.vbref vss loop_probe
 xci2p sumn outp sky130_fd_pr__cap_mim_m3_1 w=4.42 l=4.42 m=6
 xci2n sump outn sky130_fd_pr__cap_mim_m3_1 w=4.42 l=4.42 m=6
-xsh1p sharep vcm phi1 phi1b vcm vss liamash_tg
-xsh2p sharep sumn phi2 phi2b vcm vss liamash_tg
-xsh1n sharen vcm phi1 phi1b vcm vss liamash_tg
-xsh2n sharen sump phi2 phi2b vcm vss liamash_tg
+xsh1p sharep vcm phi1 phi1b vdd vss liamash_int2_gate
+xsh2p sharep sumn phi2 phi2b vdd vss liamash_int2_gate
+xsh1n sharen vcm phi1 phi1b vdd vss liamash_int2_gate
+xsh2n sharen sump phi2 phi2b vdd vss liamash_int2_gate
 xcap sharep capt sky130_fd_pr__cap_mim_m3_1 w=4.42 l=4.42 m=12
 xcan sharen cant sky130_fd_pr__cap_mim_m3_1 w=4.42 l=4.42 m=12
-xca1p capt vcm phi1d phi1db vcm vss liamash_tg
-xca2p capt vcm phi2d phi2db vcm vss liamash_tg
-xca1n cant vcm phi1d phi1db vcm vss liamash_tg
-xca2n cant vcm phi2d phi2db vcm vss liamash_tg
+xca1p capt vcm phi1d phi1db vdd vss liamash_int2_gate
+xca2p capt vcm phi2d phi2db vdd vss liamash_int2_gate
+xca1n cant vcm phi1d phi1db vdd vss liamash_int2_gate
+xca2n cant vcm phi2d phi2db vdd vss liamash_int2_gate
 xcbp sharep cbpt sky130_fd_pr__cap_mim_m3_1 w=4.42 l=4.42 m=3
 xcbn sharen cbnt sky130_fd_pr__cap_mim_m3_1 w=4.42 l=4.42 m=3
 xdrvb vdd vss phi2d phi2db vss bselp bselpb bseln bselnb liamash_dacdrv
-xcb0p cbpt vcm phi1d phi1db vcm vss liamash_tg
+xcb0p cbpt vcm phi1d phi1db vdd vss liamash_int2_gate
 xcbhp cbpt vrefp bselp bselpb vdd vss liamash_tg
 xcblp cbpt vrefn bseln bselnb vdd vss liamash_tg
-xcb0n cbnt vcm phi1d phi1db vcm vss liamash_tg
+xcb0n cbnt vcm phi1d phi1db vdd vss liamash_int2_gate
 xcbhn cbnt vrefn bselp bselpb vdd vss liamash_tg
 xcbln cbnt vrefp bseln bselnb vdd vss liamash_tg
-xcc1 vdd vss vrefp vrefn vcm phi1d phi1db phi2d phi2db vdd sharep sharen liamash_int2_element
-xcc2 vdd vss vrefp vrefn vcm phi1d phi1db phi2d phi2db vss sharep sharen liamash_int2_element
-xcc3 vdd vss vrefp vrefn vcm phi1d phi1db phi2d phi2db vss sharep sharen liamash_int2_element
+xcc1 vdd vss vdd vrefp vrefn vcm phi1d phi1db phi2d phi2db vdd sharep sharen liamash_int2_element
+xcc2 vdd vss vdd vrefp vrefn vcm phi1d phi1db phi2d phi2db vss sharep sharen liamash_int2_element
+xcc3 vdd vss vdd vrefp vrefn vcm phi1d phi1db phi2d phi2db vss sharep sharen liamash_int2_element
 cwsump sump vss 5f
 cwsumn sumn vss 5f
 cwsharep sharep vss 8f

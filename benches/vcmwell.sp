@@ -53,7 +53,10 @@ let finish = overload + 40 * period
 * Junction currents of every pmos with its well on vcm, positive into the
 * well, so each block's share of the current into vcm can be read. A gate
 * added with its well on vcm must join these lists; a renamed one stops the run.
+* The stage-2 mid-rail gates are low-threshold devices on a well that
+* follows vdd and takes vcm only while vdd is below it.
 set model = msky130_fd_pr__pfet_01v8
+set model2 = msky130_fd_pr__pfet_01v8_lvt
 set int1 = ( xinp1 xinp2 xinp3 xinp4 xinn1 xinn2 xinn3 xinn4 xzerop xzeron xfs4p1 xfs4p2 xfs4p3 xfs4n1 xfs4n2 xfs4n3 xcmp xcmn xsum1p xsum2p xsum1n xsum2n )
 set int2 = ( xshare1p xshare2p xshare1n xshare2n xca1p xca2p xca1n xca2n xcb0p xcb0n )
 set elements = ( xcc1 xcc2 xcc3 )
@@ -63,11 +66,11 @@ foreach gate $int1
   save @m.xcore.xint1.{$gate}.xmp.{$model}[ibd] @m.xcore.xint1.{$gate}.xmp.{$model}[ibs]
 end
 foreach gate $int2
-  save @m.xcore.xint2.{$gate}.xmp.{$model}[ibd] @m.xcore.xint2.{$gate}.xmp.{$model}[ibs]
+  save @m.xcore.xint2.{$gate}.xmp.{$model2}[ibd] @m.xcore.xint2.{$gate}.xmp.{$model2}[ibs]
 end
 foreach element $elements
   foreach gate xc0p xc0n
-    save @m.xcore.xint2.{$element}.{$gate}.xmp.{$model}[ibd] @m.xcore.xint2.{$element}.{$gate}.xmp.{$model}[ibs]
+    save @m.xcore.xint2.{$element}.{$gate}.xmp.{$model2}[ibd] @m.xcore.xint2.{$element}.{$gate}.xmp.{$model2}[ibs]
   end
 end
 foreach stage xint1 xint2
@@ -87,11 +90,11 @@ foreach gate $int1
   let well_int1 = well_int1 + 1e6 * (@m.xcore.xint1.{$gate}.xmp.{$model}[ibd] + @m.xcore.xint1.{$gate}.xmp.{$model}[ibs])
 end
 foreach gate $int2
-  let well_int2 = well_int2 + 1e6 * (@m.xcore.xint2.{$gate}.xmp.{$model}[ibd] + @m.xcore.xint2.{$gate}.xmp.{$model}[ibs])
+  let well_int2 = well_int2 + 1e6 * (@m.xcore.xint2.{$gate}.xmp.{$model2}[ibd] + @m.xcore.xint2.{$gate}.xmp.{$model2}[ibs])
 end
 foreach element $elements
   foreach gate xc0p xc0n
-    let well_int2 = well_int2 + 1e6 * (@m.xcore.xint2.{$element}.{$gate}.xmp.{$model}[ibd] + @m.xcore.xint2.{$element}.{$gate}.xmp.{$model}[ibs])
+    let well_int2 = well_int2 + 1e6 * (@m.xcore.xint2.{$element}.{$gate}.xmp.{$model2}[ibd] + @m.xcore.xint2.{$element}.{$gate}.xmp.{$model2}[ibs])
   end
 end
 foreach gate $ota
@@ -181,7 +184,7 @@ foreach gate $int1
   end
 end
 foreach gate $int2
-  let gate_current = 1e6 * (@m.xcore.xint2.{$gate}.xmp.{$model}[ibd] + @m.xcore.xint2.{$gate}.xmp.{$model}[ibs])
+  let gate_current = 1e6 * (@m.xcore.xint2.{$gate}.xmp.{$model2}[ibd] + @m.xcore.xint2.{$gate}.xmp.{$model2}[ibs])
   let gate_peak = vecmax(gate_current)
   if gate_peak > 0.1
     echo "well_xint2_{$gate}_peak_ua = $&gate_peak"
@@ -189,7 +192,7 @@ foreach gate $int2
 end
 foreach element $elements
   foreach gate xc0p xc0n
-    let gate_current = 1e6 * (@m.xcore.xint2.{$element}.{$gate}.xmp.{$model}[ibd] + @m.xcore.xint2.{$element}.{$gate}.xmp.{$model}[ibs])
+    let gate_current = 1e6 * (@m.xcore.xint2.{$element}.{$gate}.xmp.{$model2}[ibd] + @m.xcore.xint2.{$element}.{$gate}.xmp.{$model2}[ibs])
     let gate_peak = vecmax(gate_current)
     if gate_peak > 0.1
       echo "well_xint2_{$element}_{$gate}_peak_ua = $&gate_peak"

@@ -109,7 +109,7 @@ aim, so ci_job_time stays in signoff/pending.
 | liamash_bias | xschem | self-biased cascode constant-gm bias on res_high_po, with start-up |
 | liamash_ladder | xschem | 24 res_high_po units from vrefn to vrefp, MIM on the flash and +FS/4 taps |
 | liamash_int1 | SPICE, drawn | stage 1: OTA1, Cs1 = 250 fF, Ci1 = 1 pF, DAC switches, and the input selection as the sampling gates (pins 4 units, vcm 1, +FS/4 taps 3); drawn by layout/liamash_int1.tcl in Magic |
-| liamash_int2 | SPICE | stage 2: OTA2 at two thirds of the bias, Ca, Cb, Cc, Ci2 on 41.7 fF units |
+| liamash_int2 | SPICE | stage 2: OTA2 at two thirds of the bias, Ca, Cb, Cc, Ci2 on 41.7 fF units, mid-rail gates of low-threshold devices on a well that follows vdd |
 | liamash_phase_gate | SPICE | a gated copy of phi1d and its complement for each sampling gate, and the select inverters |
 | liamash_core | SPICE | both integrators, four comparators, ladder, clock generator, bias, select gating |
 | liamash_logic | SystemVerilog | tm synchronizer, test-mode sequence, recombination, selects, registered streams |
@@ -162,7 +162,7 @@ targets run outside CI, and their results are recorded in the files named:
 | Icarus Verilog | the test-mode logic inside the transient (d_cosim) |
 | xschem | netlists of the leaf cells, and their LVS views without wire loads |
 | Magic, netgen, KLayout | layout of liamash_int1, its extraction, LVS and DRC (through signoff) |
-| SKY130 (sky130A under PDK_ROOT) | devices nfet_01v8, pfet_01v8, cap_mim_m3_1, res_high_po |
+| SKY130 (sky130A under PDK_ROOT) | devices nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt, cap_mim_m3_1, res_high_po |
 | Python 3 with NumPy, pytest | measurement code and its tests |
 
 `signoff run signoff/liamash.toml` judges every row of the specification at the corners tt,
