@@ -39,6 +39,12 @@ power-up   0.0059 uA        1.1e-6 uA       419 uA          0.00093 uA
 overload   0.070 uA         -1.2e-5 uA      91.8 uA         -3.1e-5 uA
 ========== ================ =============== =============== ==============
 
+The Ca gates had also clamped V1 through their junctions. Without them V1 peaks at 1.72 V
+against 1.66 V at ff_hot, so the vcm wells of stage 1 and of the OTA1 common-mode switches carry
+more: 270 uA against 100 uA at power-up and 113 uA against 41 uA in overload for the OTA1
+switches, and 68 uA against 41 uA in overload for the stage-1 gates (``python3 -m liamash.crossed
+vcm-well --runs build/vcm-well`` on the runs above). Those wells are mended in their own blocks.
+
 The low-threshold gates conduct while vdd ramps and the clock phases are not yet defined, so in
 the first 0.6 us of the ramp more current passes from vrefp into vcm. Averaged over the first
 0.7 us at ss_cold (a shortened copy of the vcmwell deck), vcm takes 152 uA against 36 uA, vrefp
