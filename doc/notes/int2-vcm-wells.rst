@@ -74,7 +74,10 @@ These come from ``signoff sim signoff/liamash.toml settle --corner ss_cold``, ``
 ss_cold`` and ``... sine --corner ss_cold``, and the same at ff_hot. The figures before the
 change are those of the CI run of revision f3e3f89.
 
-The third harmonic at ss_cold rose by 6.6 dB while ff_hot gained 7 dB of SNDR. The third harmonic of
-the ss_cold record is sensitive to small changes around the integrators (the note Third harmonic
-at ss_cold records 13 dB between liamash_int1 as its schematic and as its extraction), and the
-cause of this change is not established.
+The third harmonic at ss_cold rose by 6.6 dB while ff_hot gained 7 dB of SNDR. The third
+harmonic of the ss_cold record is sensitive to small changes around the integrators (the note
+Third harmonic at ss_cold records 13 dB between liamash_int1 as its schematic and as its
+extraction), and the cause of this change is not established. It is not the load that the Ca
+gates put on OTA1. A copy of the ss_cold deck that signoff wrote, with xca1p and xca1n at half
+width (2 um devices) and read by liamash.sine_post, gave 65.8 dB with HD3 at -66.6 dBc. A copy
+with the well tied straight to vdd, to rule out well bounce, did not finish its record in time.
