@@ -148,11 +148,17 @@ C {lab_pin.sym} 1220 1170 0 0 {name=l85 lab=vdd}
 C {lab_pin.sym} 1220 1200 0 0 {name=l86 lab=vdd}
 T {copy of MB2} 1140 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1200 0 0 {name=MB8 L=6 W=1.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 1170 0 0 {name=l87 lab=vbref}
+C {lab_pin.sym} 1420 1170 0 0 {name=l87 lab=vbrefd}
 C {lab_pin.sym} 1380 1200 0 0 {name=l88 lab=vbref}
 C {lab_pin.sym} 1420 1230 0 0 {name=l89 lab=vss}
 C {lab_pin.sym} 1420 1200 0 0 {name=l90 lab=vss}
 T {one sink unit, cmfb reference} 1340 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1200 0 0 {name=MB9 L=0.5 W=1.65 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1170 0 0 {name=l200 lab=vbref}
+C {lab_pin.sym} 1580 1200 0 0 {name=l201 lab=vcn}
+C {lab_pin.sym} 1620 1230 0 0 {name=l202 lab=vbrefd}
+C {lab_pin.sym} 1620 1200 0 0 {name=l203 lab=vss}
+T {cascode at MN1 density, MB8 drain on the sink drains} 1540 1245 0 0 0.2 0.2 {}
 T {bias wiring} -60 1380 0 0 0.2 0.2 {}
 C {capa.sym} 0 1500 0 0 {name=C6 m=1 value=3f lvs_ignore=open}
 C {lab_pin.sym} 0 1470 0 0 {name=l91 lab=vbp}
@@ -184,88 +190,99 @@ C {lab_pin.sym} 600 1830 0 0 {name=l106 lab=share2}
 C {capa.sym} 800 1800 0 0 {name=C10 m=1 value=5f lvs_ignore=open}
 C {lab_pin.sym} 800 1770 0 0 {name=l107 lab=vctrl}
 C {lab_pin.sym} 800 1830 0 0 {name=l108 lab=vss}
-T {cmfb switches, wells on vcm so they conduct at 0.9 V in ss_cold} -60 1980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2100 0 0 {name=MW1 L=0.15 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {cmfb switches, pmos wells off vcm: no junction into vcm when the outputs rail} -60 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2100 0 0 {name=MW1 L=0.15 W=6 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2070 0 0 {name=l109 lab=share1}
 C {lab_pin.sym} -20 2100 0 0 {name=l110 lab=phi2}
 C {lab_pin.sym} 20 2130 0 0 {name=l111 lab=vcm}
 C {lab_pin.sym} 20 2100 0 0 {name=l112 lab=vss}
-T {small, the refresh may take several clocks} -60 2145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 2100 0 0 {name=MW2 L=0.15 W=4 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {6 and 12 um: 0.9 V in ss_cold with the body at vdd} -60 2145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 2100 0 0 {name=MW2 L=0.15 W=12 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 2130 0 0 {name=l113 lab=share1}
 C {lab_pin.sym} 180 2100 0 0 {name=l114 lab=phi2b}
 C {lab_pin.sym} 220 2070 0 0 {name=l115 lab=vcm}
-C {lab_pin.sym} 220 2100 0 0 {name=l116 lab=vcm}
-C {sky130_fd_pr/nfet_01v8.sym} 400 2100 0 0 {name=MW3 L=0.15 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 2100 0 0 {name=l116 lab=well}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2100 0 0 {name=MW3 L=0.15 W=6 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 2070 0 0 {name=l117 lab=share2}
 C {lab_pin.sym} 380 2100 0 0 {name=l118 lab=phi2}
 C {lab_pin.sym} 420 2130 0 0 {name=l119 lab=vcm}
 C {lab_pin.sym} 420 2100 0 0 {name=l120 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 2100 0 0 {name=MW4 L=0.15 W=4 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2100 0 0 {name=MW4 L=0.15 W=12 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 2130 0 0 {name=l121 lab=share2}
 C {lab_pin.sym} 580 2100 0 0 {name=l122 lab=phi2b}
 C {lab_pin.sym} 620 2070 0 0 {name=l123 lab=vcm}
-C {lab_pin.sym} 620 2100 0 0 {name=l124 lab=vcm}
-C {sky130_fd_pr/nfet_01v8.sym} 800 2100 0 0 {name=MW5 L=0.15 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 2100 0 0 {name=l124 lab=well}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2100 0 0 {name=MW5 L=0.15 W=6 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 2070 0 0 {name=l125 lab=share3}
 C {lab_pin.sym} 780 2100 0 0 {name=l126 lab=phi2}
 C {lab_pin.sym} 820 2130 0 0 {name=l127 lab=vbref}
 C {lab_pin.sym} 820 2100 0 0 {name=l128 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 2100 0 0 {name=MW6 L=0.15 W=4 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 2100 0 0 {name=MW6 L=0.15 W=12 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 2130 0 0 {name=l129 lab=share3}
 C {lab_pin.sym} 980 2100 0 0 {name=l130 lab=phi2b}
 C {lab_pin.sym} 1020 2070 0 0 {name=l131 lab=vbref}
-C {lab_pin.sym} 1020 2100 0 0 {name=l132 lab=vcm}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 2100 0 0 {name=MW7 L=0.15 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 2100 0 0 {name=l132 lab=well}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2100 0 0 {name=MW7 L=0.15 W=6 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 2070 0 0 {name=l133 lab=share4}
 C {lab_pin.sym} 1180 2100 0 0 {name=l134 lab=phi2}
 C {lab_pin.sym} 1220 2130 0 0 {name=l135 lab=vbref}
 C {lab_pin.sym} 1220 2100 0 0 {name=l136 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 2100 0 0 {name=MW8 L=0.15 W=4 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 2100 0 0 {name=MW8 L=0.15 W=12 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 2130 0 0 {name=l137 lab=share4}
 C {lab_pin.sym} 1380 2100 0 0 {name=l138 lab=phi2b}
 C {lab_pin.sym} 1420 2070 0 0 {name=l139 lab=vbref}
-C {lab_pin.sym} 1420 2100 0 0 {name=l140 lab=vcm}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=MW9 L=0.15 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 2100 0 0 {name=l140 lab=well}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=MW9 L=0.15 W=6 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 0 {name=l141 lab=share1}
 C {lab_pin.sym} -20 2400 0 0 {name=l142 lab=phi1}
 C {lab_pin.sym} 20 2430 0 0 {name=l143 lab=outp}
 C {lab_pin.sym} 20 2400 0 0 {name=l144 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 2400 0 0 {name=MW10 L=0.15 W=4 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 2400 0 0 {name=MW10 L=0.15 W=12 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 2430 0 0 {name=l145 lab=share1}
 C {lab_pin.sym} 180 2400 0 0 {name=l146 lab=phi1b}
 C {lab_pin.sym} 220 2370 0 0 {name=l147 lab=outp}
-C {lab_pin.sym} 220 2400 0 0 {name=l148 lab=vcm}
-C {sky130_fd_pr/nfet_01v8.sym} 400 2400 0 0 {name=MW11 L=0.15 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 2400 0 0 {name=l148 lab=well}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2400 0 0 {name=MW11 L=0.15 W=6 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 2370 0 0 {name=l149 lab=share2}
 C {lab_pin.sym} 380 2400 0 0 {name=l150 lab=phi1}
 C {lab_pin.sym} 420 2430 0 0 {name=l151 lab=outn}
 C {lab_pin.sym} 420 2400 0 0 {name=l152 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 2400 0 0 {name=MW12 L=0.15 W=4 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2400 0 0 {name=MW12 L=0.15 W=12 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 2430 0 0 {name=l153 lab=share2}
 C {lab_pin.sym} 580 2400 0 0 {name=l154 lab=phi1b}
 C {lab_pin.sym} 620 2370 0 0 {name=l155 lab=outn}
-C {lab_pin.sym} 620 2400 0 0 {name=l156 lab=vcm}
-C {sky130_fd_pr/nfet_01v8.sym} 800 2400 0 0 {name=MW13 L=0.15 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 2400 0 0 {name=l156 lab=well}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2400 0 0 {name=MW13 L=0.15 W=6 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 2370 0 0 {name=l157 lab=share3}
 C {lab_pin.sym} 780 2400 0 0 {name=l158 lab=phi1}
 C {lab_pin.sym} 820 2430 0 0 {name=l159 lab=vctrl}
 C {lab_pin.sym} 820 2400 0 0 {name=l160 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 2400 0 0 {name=MW14 L=0.15 W=4 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 2400 0 0 {name=MW14 L=0.15 W=12 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 2430 0 0 {name=l161 lab=share3}
 C {lab_pin.sym} 980 2400 0 0 {name=l162 lab=phi1b}
 C {lab_pin.sym} 1020 2370 0 0 {name=l163 lab=vctrl}
-C {lab_pin.sym} 1020 2400 0 0 {name=l164 lab=vcm}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 2400 0 0 {name=MW15 L=0.15 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 2400 0 0 {name=l164 lab=well}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2400 0 0 {name=MW15 L=0.15 W=6 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 2370 0 0 {name=l165 lab=share4}
 C {lab_pin.sym} 1180 2400 0 0 {name=l166 lab=phi1}
 C {lab_pin.sym} 1220 2430 0 0 {name=l167 lab=vctrl}
 C {lab_pin.sym} 1220 2400 0 0 {name=l168 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 2400 0 0 {name=MW16 L=0.15 W=4 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 2400 0 0 {name=MW16 L=0.15 W=12 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 2430 0 0 {name=l169 lab=share4}
 C {lab_pin.sym} 1380 2400 0 0 {name=l170 lab=phi1b}
 C {lab_pin.sym} 1420 2370 0 0 {name=l171 lab=vctrl}
-C {lab_pin.sym} 1420 2400 0 0 {name=l172 lab=vcm}
+C {lab_pin.sym} 1420 2400 0 0 {name=l172 lab=well}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 2100 0 0 {name=MV1 L=0.5 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 2130 0 0 {name=l204 lab=well}
+C {lab_pin.sym} 1580 2100 0 0 {name=l205 lab=vcm}
+C {lab_pin.sym} 1620 2070 0 0 {name=l206 lab=vdd}
+C {lab_pin.sym} 1620 2100 0 0 {name=l207 lab=well}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 2400 0 0 {name=MV2 L=0.5 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 2430 0 0 {name=l208 lab=well}
+C {lab_pin.sym} 1580 2400 0 0 {name=l209 lab=vdd}
+C {lab_pin.sym} 1620 2370 0 0 {name=l210 lab=vcm}
+C {lab_pin.sym} 1620 2400 0 0 {name=l211 lab=well}
+T {switch wells on the higher of vdd and vcm, so vcm ahead of the supply finds no junction} 1540 2145 0 0 0.2 0.2 {}
 C {capa.sym} 0 2700 0 0 {name=C11 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 0 2670 0 0 {name=l173 lab=share1}
 C {lab_pin.sym} 0 2730 0 0 {name=l174 lab=vss}

@@ -259,13 +259,14 @@ set dac_p {
 
 # tail, bias mirrors and the cmfb switches off the outputs
 set ota_n {
-    {n 1.5 6 1 {vbref vss} {vbref} vss}
-    {n 2 0.15 1 {share3 vbref} {phi2} vss}
-    {n 2 0.15 1 {share4 vbref} {phi2} vss}
-    {n 2 0.15 1 {share3 vctrl} {phi1} vss}
-    {n 2 0.15 1 {share4 vctrl} {phi1} vss}
-    {n 2 0.15 1 {share1 vcm} {phi2} vss}
-    {n 2 0.15 1 {share2 vcm} {phi2} vss}
+    {n 1.5 6 1 {vbrefd vss} {vbref} vss}
+    {n 1.65 0.5 1 {vbref vbrefd} {vcn} vss}
+    {n 6 0.15 1 {share3 vbref} {phi2} vss}
+    {n 6 0.15 1 {share4 vbref} {phi2} vss}
+    {n 6 0.15 1 {share3 vctrl} {phi1} vss}
+    {n 6 0.15 1 {share4 vctrl} {phi1} vss}
+    {n 6 0.15 1 {share1 vcm} {phi2} vss}
+    {n 6 0.15 1 {share2 vcm} {phi2} vss}
     {n 16 1 4 {vss tail vss tail vss} {ibias ibias ibias ibias} vss}
     {n 8 1 1 {ibias vss} {ibias} vss}
     {n 8 1 1 {vbp vss} {ibias} vss}
@@ -276,17 +277,19 @@ set ota_n {
 # folding sources AABBBBAA with dummies, cmfb switches, bias
 set ota_p {
     {p 5.9 6 1 {vbref vdd} {vbp} vdd}
-    {p 4 0.15 1 {share3 vbref} {phi2b} vcm}
-    {p 4 0.15 1 {share4 vbref} {phi2b} vcm}
-    {p 4 0.15 1 {share3 vctrl} {phi1b} vcm}
-    {p 4 0.15 1 {share4 vctrl} {phi1b} vcm}
-    {p 4 0.15 1 {share1 vcm} {phi2b} vcm}
+    {p 12 0.15 1 {share3 vbref} {phi2b} well}
+    {p 12 0.15 1 {share4 vbref} {phi2b} well}
+    {p 12 0.15 1 {share3 vctrl} {phi1b} well}
+    {p 12 0.15 1 {share4 vctrl} {phi1b} well}
+    {p 12 0.15 1 {share1 vcm} {phi2b} well}
     {p 16 6 10 {vdd vdd fold1 vdd fold2 vdd fold2 vdd fold1 vdd vdd}
         {vdd vbp vbp vbp vbp vbp vbp vbp vbp vdd} vdd}
-    {p 4 0.15 1 {share2 vcm} {phi2b} vcm}
+    {p 12 0.15 1 {share2 vcm} {phi2b} well}
     {p 5.9 6 1 {vbp vdd} {vbp} vdd}
     {p 1.5 6 1 {vcp vdd} {vcp} vdd}
     {p 2.95 6 1 {vcn vdd} {vbp} vdd}
+    {p 1 0.5 1 {well vdd} {vcm} well}
+    {p 1 0.5 1 {well vcm} {vdd} well}
 }
 
 # Input pair as a quad over two rows, each half with a shorted dummy finger
@@ -299,15 +302,15 @@ set pair_lower {
         {vss vctrl vctrl vctrl vctrl vctrl vctrl vctrl vctrl vctrl vctrl vctrl vctrl vss} vss}
 }
 set pair_upper {
-    {p 4 0.15 1 {share1 v1p} {phi1b} vcm}
-    {n 2 0.15 1 {share1 v1p} {phi1} vss}
+    {p 12 0.15 1 {share1 v1p} {phi1b} well}
+    {n 6 0.15 1 {share1 v1p} {phi1} vss}
     {n 5 0.5 2 {sink2 v1p sink2} {vcn vcn} vss}
     {p 10 1 4 {fold2 v1p fold2 v1p fold2} {vcp vcp vcp vcp} fold2}
     {n 15 1.65 6 {tail tail fold2 tail fold1 tail tail} {tail sumn sumn sump sump tail} vss}
     {p 10 1 4 {fold1 v1n fold1 v1n fold1} {vcp vcp vcp vcp} fold1}
     {n 5 0.5 2 {sink1 v1n sink1} {vcn vcn} vss}
-    {n 2 0.15 1 {share2 v1n} {phi1} vss}
-    {p 4 0.15 1 {share2 v1n} {phi1b} vcm}
+    {n 6 0.15 1 {share2 v1n} {phi1} vss}
+    {p 12 0.15 1 {share2 v1n} {phi1b} well}
 }
 
 # Every row is centred under the array except the quad, whose halves share
