@@ -197,7 +197,10 @@ egctrl2 xg2.vctrl 0 vol='v(xg2.vbref)'
 
 * Dc gain: stage 1 integrates to v1 = +0.1 V and -0.1 V and holds each for
 * three clocks with the dac at zero; the gain is the change of v1 over the
-* change of the summing-node difference at the end of phi2.
+* change of the summing-node difference at the end of phi2. The steps start
+* at clock 9: the switched-capacitor cmfb recovers about a quarter of its
+* error a clock from the fixed start of the control node, and at ff with
+* 1.62 V it was still 80 mV off at clock 4.
 .param period=125n
 vclk clk_src 0 pulse({vdd} 0 {period / 2} 200p 200p {period / 2 - 200p} {period})
 rclk clk_src clk 1k
@@ -206,8 +209,8 @@ xbiast vdd 0 ibt ibt2 liamash_bias
 xloadt ibt2 ibt2 0 0 sky130_fd_pr__nfet_01v8 l=1 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 bxp xp_src 0 v = {vcm} + v(x) / 2
 bxn xn_src 0 v = {vcm} - v(x) / 2
-vx x 0 pwl(0 0 {period + 5n} 0 {period + 5.2n} 0.4 {2 * period + 5n} 0.4 {2 * period + 5.2n} 0
-+ {5 * period + 5n} 0 {5 * period + 5.2n} -0.8 {6 * period + 5n} -0.8 {6 * period + 5.2n} 0)
+vx x 0 pwl(0 0 {9 * period + 5n} 0 {9 * period + 5.2n} 0.4 {10 * period + 5n} 0.4 {10 * period + 5.2n} 0
++ {13 * period + 5n} 0 {13 * period + 5.2n} -0.8 {14 * period + 5n} -0.8 {14 * period + 5.2n} 0)
 rxp xp_src xp 1k
 rxn xn_src xn 1k
 ry1 y1 0 1k
@@ -228,16 +231,16 @@ cwqtb qtb 0 5f
 set num_threads=1
 save vdd v1p v1n phi2 xint1.sump xint1.sumn vdd1#branch vdd2#branch voutp#branch voutn#branch
 
-* dc gain from the transient, clocks 4 and 8
-tran 1n 1.13u
+* dc gain from the transient, clocks 12 and 16
+tran 1n 2.13u
 let vh = v(vdd)[0] / 2
 let v1 = v(v1p) - v(v1n)
 let err = v(xint1.sump) - v(xint1.sumn)
 let iout = i(voutp) - i(voutn)
 let t_a = -1
 let t_b = -1
-meas tran t_a when v(phi2)=$&vh fall=1 td=620n
-meas tran t_b when v(phi2)=$&vh fall=1 td=1120n
+meas tran t_a when v(phi2)=$&vh fall=1 td=1620n
+meas tran t_b when v(phi2)=$&vh fall=1 td=2120n
 let t_a_read = t_a - 0.5n
 let t_b_read = t_b - 0.5n
 meas tran v1_a find v1 at=$&t_a_read
@@ -248,7 +251,7 @@ let gain = (v1_a - v1_b) / (err_a - err_b)
 let dc_gain = db(gain)
 set dc_gain_db = "$&dc_gain"
 set gain_ok = 1
-if t_a < 620n or t_b < 1120n or v1_a < 0.08 or v1_b > -0.08
+if t_a < 1620n or t_b < 2120n or v1_a < 0.08 or v1_b > -0.08
   set gain_ok = 0
 end
 
