@@ -77,3 +77,38 @@ The ota bench after the change, with liamash_int1 extracted:
      - 60.1
      - 70.9
      - 83.3
+
+At the crossed corners (``signoff sim corners/crossed.toml ota --corner ss_85c_1v62,
+ss_m40c_1v98,ff_85c_1v62,ff_m40c_1v98,ss_m40c_1v62_rc_low,ff_85c_1v98_rc_high``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DC gain (dB)
+     - Phase margin (deg)
+     - CMFB phase margin (deg)
+   * - ``ss_85c_1v62``
+     - 64.8
+     - 72.8
+     - 80.3
+   * - ``ss_m40c_1v98``
+     - 69.9
+     - 70.1
+     - 80.2
+   * - ``ff_85c_1v62``
+     - 60.1
+     - 70.9
+     - 83.3
+   * - ``ff_m40c_1v98``
+     - 69.8
+     - 68.9
+     - 82.8
+   * - ``ss_m40c_1v62_rc_low``
+     - 66.9
+     - 66.5
+     - 80.4
+   * - ``ff_85c_1v98_rc_high``
+     - 67.6
+     - 73.3
+     - 79.8
