@@ -53,14 +53,17 @@ let finish = overload + 40 * period
 * Junction currents of every pmos with its well on vcm, positive into the
 * well, so each block's share of the current into vcm can be read. A gate
 * added with its well on vcm must join these lists; a renamed one stops the run.
+* The stage-1 mid-rail gates have their wells on vrefp and are kept in the
+* lists, so the stage-1 figures still show what their junctions carry.
 set model = msky130_fd_pr__pfet_01v8
-set int1 = ( xinp1 xinp2 xinp3 xinp4 xinn1 xinn2 xinn3 xinn4 xzerop xzeron xfs4p1 xfs4p2 xfs4p3 xfs4n1 xfs4n2 xfs4n3 xcmp xcmn xsum1p xsum2p xsum1n xsum2n )
+set model1 = msky130_fd_pr__pfet_01v8_lvt
+set int1 = ( xinp xinn xzerop xzeron xfs4p xfs4n xcmp xcmn xsump xsumn )
 set int2 = ( xshare1p xshare2p xshare1n xshare2n xca1p xca2p xca1n xca2n xcb0p xcb0n )
 set elements = ( xcc1 xcc2 xcc3 )
 set ota = ( xmw2 xmw4 xmw6 xmw8 xmw10 xmw12 xmw14 xmw16 )
 save vdd vcm vcm#branch xcore.v1p xcore.v1n xcore.v2p xcore.v2n
 foreach gate $int1
-  save @m.xcore.xint1.{$gate}.xmp.{$model}[ibd] @m.xcore.xint1.{$gate}.xmp.{$model}[ibs]
+  save @m.xcore.xint1.{$gate}.xmp.{$model1}[ibd] @m.xcore.xint1.{$gate}.xmp.{$model1}[ibs]
 end
 foreach gate $int2
   save @m.xcore.xint2.{$gate}.xmp.{$model}[ibd] @m.xcore.xint2.{$gate}.xmp.{$model}[ibs]
@@ -84,7 +87,7 @@ let well_int2 = 0 * drawn
 let well_ota1 = 0 * drawn
 let well_ota2 = 0 * drawn
 foreach gate $int1
-  let well_int1 = well_int1 + 1e6 * (@m.xcore.xint1.{$gate}.xmp.{$model}[ibd] + @m.xcore.xint1.{$gate}.xmp.{$model}[ibs])
+  let well_int1 = well_int1 + 1e6 * (@m.xcore.xint1.{$gate}.xmp.{$model1}[ibd] + @m.xcore.xint1.{$gate}.xmp.{$model1}[ibs])
 end
 foreach gate $int2
   let well_int2 = well_int2 + 1e6 * (@m.xcore.xint2.{$gate}.xmp.{$model}[ibd] + @m.xcore.xint2.{$gate}.xmp.{$model}[ibs])
@@ -174,7 +177,7 @@ end
 
 * the gates behind the current
 foreach gate $int1
-  let gate_current = 1e6 * (@m.xcore.xint1.{$gate}.xmp.{$model}[ibd] + @m.xcore.xint1.{$gate}.xmp.{$model}[ibs])
+  let gate_current = 1e6 * (@m.xcore.xint1.{$gate}.xmp.{$model1}[ibd] + @m.xcore.xint1.{$gate}.xmp.{$model1}[ibs])
   let gate_peak = vecmax(gate_current)
   if gate_peak > 0.1
     echo "well_xint1_{$gate}_peak_ua = $&gate_peak"

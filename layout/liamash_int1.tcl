@@ -37,11 +37,14 @@ proc device {name type parameters} {
     return $name
 }
 
+# kind n or p, or nlvt or plvt for the low-threshold devices
 proc mos_cell {kind w l nf} {
     global made
     set name [string map {. p} ${kind}fet_w${w}_l${l}_nf${nf}]
+    set type sky130_fd_pr__[string index $kind 0]fet_01v8
+    if {[string match *lvt $kind]} {append type _lvt}
     if {![info exists made($name)]} {
-        set made($name) [device $name sky130_fd_pr__${kind}fet_01v8 [list w $w l $l nf $nf guard 1]]
+        set made($name) [device $name $type [list w $w l $l nf $nf guard 1]]
     }
     return $name
 }
@@ -62,8 +65,9 @@ proc mim_cell {w} {
 proc mos_size {kind w l nf} {
     set pitch [expr {$l + 0.29}]
     set ring_x [expr {$nf * $pitch / 2.0 + 0.57}]
-    set ring_y [expr {$w / 2.0 + ($kind eq "n" ? 0.785 : 0.83)}]
-    set pad [expr {$w / 2.0 + ($kind eq "n" ? 0.16 : 0.205)}]
+    set nmos [string match n* $kind]
+    set ring_y [expr {$w / 2.0 + ($nmos ? 0.785 : 0.83)}]
+    set pad [expr {$w / 2.0 + ($nmos ? 0.16 : 0.205)}]
     return [list $pitch $ring_x $ring_y $pad]
 }
 
@@ -99,9 +103,9 @@ proc mos {row spec x y} {
         riser [expr {$row + 1}] [lindex $strips $i] $sx $sy
     }
 
-    # The upper pads stay unused. At l = 0.15 they are under the met1 minimum
-    # area (met1.6), so they are lengthened.
-    if {$l < 0.26} {
+    # The upper pads stay unused. At l = 0.15 and 0.35 they are under the met1
+    # minimum area (met1.6), so they are lengthened.
+    if {$l < 0.5} {
         set top [expr {$y + $pad}]
         rect metal1 [expr {$x - 0.145}] $top [expr {$x + 0.145}] [expr {$top + 0.33}]
     }
@@ -193,44 +197,53 @@ proc mim_slots {units {exits 0}} {
 
 # rows, bottom to top: {kind w l nf strips gates bulk}
 
-proc tg_units {count kind w a b gate bulk} {
+proc tg_units {count kind w l a b gate bulk} {
     set units {}
     for {set i 0} {$i < $count} {incr i} {
-        lappend units [list $kind $w 0.15 1 [list $a $b] [list $gate] $bulk]
+        lappend units [list $kind $w $l 1 [list $a $b] [list $gate] $bulk]
     }
     return $units
 }
 
+# A standard unit is nmos 10/0.15 and pmos 5/0.15. A low-threshold unit
+# (lvt) is nmos 10/0.15 and pmos 5/0.35, the shortest such pmos.
 proc tg_rows {gates} {
     set n {}
     set p {}
-    foreach {a b en enb well count} $gates {
-        lappend n {*}[tg_units $count n 10 $a $b $en vss]
-        lappend p {*}[tg_units $count p 5 $a $b $enb $well]
+    foreach {a b en enb well count flavour} $gates {
+        set suffix [expr {$flavour eq "lvt" ? "lvt" : ""}]
+        set length [expr {$flavour eq "lvt" ? 0.35 : 0.15}]
+        lappend n {*}[tg_units $count n$suffix 10 0.15 $a $b $en vss]
+        lappend p {*}[tg_units $count p$suffix 5 $length $a $b $enb $well]
     }
     return [list $n $p]
 }
 
 # sampling and dac gates, two units a gate
+# side n mirrors side p, strips included
 lassign [tg_rows {
-    topp vrefp selp       selpb       vdd 2
-    topp vrefn seln       selnb       vdd 2
-    topp vcm   phi1d_zero phi1db_zero vcm 2
-    topp fs4p  phi1d_fs4  phi1db_fs4  vcm 6
-    topp inp   phi1d_in   phi1db_in   vcm 8
-    topn inn   phi1d_in   phi1db_in   vcm 8
-    topn fs4n  phi1d_fs4  phi1db_fs4  vcm 6
-    topn vcm   phi1d_zero phi1db_zero vcm 2
-    topn vrefn selp       selpb       vdd 2
-    topn vrefp seln       selnb       vdd 2
+    topp  vrefp selp        selpb       vdd   2 std
+    topp  vrefn seln        selnb       vdd   2 std
+    topp  vcm   phi1d_zero  phi1db_zero vrefp 2 lvt
+    topp  fs4p  phi1d_fs4   phi1db_fs4  vrefp 2 lvt
+    topp  inp   phi1d_in    phi1db_in   vrefp 2 lvt
+    inn   topn  phi1d_in    phi1db_in   vrefp 2 lvt
+    fs4n  topn  phi1d_fs4   phi1db_fs4  vrefp 2 lvt
+    vcm   topn  phi1d_zero  phi1db_zero vrefp 2 lvt
+    vrefn topn  selp        selpb       vdd   2 std
+    vrefp topn  seln        selnb       vdd   2 std
 }] sample_n sample_p
 
 # summing-node and bottom-plate reset gates
+# The summing gates stand outside, so that the two bottom-plate tracks lie
+# side by side between the summing-node tracks and neither meets the vcm
+# track. With the bottom plates outside, the extraction read 1.3 mV of
+# offset at tt against 0.64 mV now.
 lassign [tg_rows {
-    botp vcm   phi1       phi1b       vcm 2
-    botp sumn  phi2       phi2b       vcm 4
-    botn sump  phi2       phi2b       vcm 4
-    botn vcm   phi1       phi1b       vcm 2
+    sumn  botp  phi2        phi2b       vrefp 2 lvt
+    botp  vcm   phi1        phi1b       vrefp 2 lvt
+    vcm   botn  phi1        phi1b       vrefp 2 lvt
+    botn  sump  phi2        phi2b       vrefp 2 lvt
 }] sum_n sum_p
 
 # dac driver
