@@ -235,15 +235,11 @@ lassign [tg_rows {
 }] sample_n sample_p
 
 # summing-node and bottom-plate reset gates
-# The summing gates stand outside, so that the two bottom-plate tracks lie
-# side by side between the summing-node tracks and neither meets the vcm
-# track. With the bottom plates outside, the extraction read 1.3 mV of
-# offset at tt against 0.64 mV now.
 lassign [tg_rows {
-    sumn  botp  phi2        phi2b       vrefp 2 lvt
     botp  vcm   phi1        phi1b       vrefp 2 lvt
+    botp  sumn  phi2        phi2b       vrefp 2 lvt
+    sump  botn  phi2        phi2b       vrefp 2 lvt
     vcm   botn  phi1        phi1b       vrefp 2 lvt
-    botn  sump  phi2        phi2b       vrefp 2 lvt
 }] sum_n sum_p
 
 # dac driver

@@ -39,3 +39,34 @@ at ss_cold and -0.42% at ff_hot (CI run of revision 44ce35c), and the gain code 
 project's row on the sampled input (0.5% FS, 2% of the code) is missed at ss_cold by 0.07% FS
 and stands in signoff/pending. A ladder of lower resistance, or +FS/4 taps placed where one of
 the two devices of each gate is well on at 1.62 V, are the next things to try.
+
+Low-threshold gates
+-------------------
+
+The weak inversion is gone with the low-threshold devices of the kit. Every stage-1 gate near
+mid rail is now one unit of liamash_int1_tg (nfet_01v8_lvt 20/0.15 um, pfet_01v8_lvt 10/0.35 um,
+pmos well on vrefp, see int1-vcm-wells.rst). At ss_cold one such unit reads 0.70 kohm at
+0.825 V and 1.29 kohm at 0.975 V, against 7.4 and 6.3 kohm for one standard unit with its well on
+vcm, so the single unit conducts about three times better than the former three units and
+brings less channel charge to the taps. The ladder, its 1 pF on each +FS/4 tap and the reference
+current (0.6 V over 24 units of 4 kohm, 6.25 uA at tt) are unchanged, and the +FS/4 input is
+still taps 15 and 9, exactly a quarter of full scale.
+
+On the extraction the sample bench now reads as follows (``signoff sim signoff/liamash.toml
+sample --corner CORNER``), with the figures before the change from the same bench:
+
+=========================================  ==========  ==========  ==========
+figure                                     tt          ss_cold     ff_hot
+=========================================  ==========  ==========  ==========
++FS/4 error, three standard units          -0.20% FS   -0.57% FS   -0.11% FS
++FS/4 error, one low-threshold unit        +0.06% FS   -0.10% FS   +0.15% FS
+the same, as a share of the gain code     +0.22%      -0.40%      +0.60%
+worst of the row (sample_input_error)      0.30% FS    0.19% FS    0.41% FS
+gated_phase_lag                            1.29 ns     1.87 ns     0.94 ns
+gated_phase_gap                            1.38 ns     1.89 ns     1.10 ns
+=========================================  ==========  ==========  ==========
+
+The +FS/4 error stays within 0.6% of the gain code at the three corners, well inside the 2% of
+the code aimed for, and no longer sets the row. The worst figure now comes from the pins, whose
+errors scatter by about 0.2% FS from segment to segment with the state left in v1, and at ff_hot
+they also carry the systematic offset of the drawn integrator (int1-layout-offset.rst).

@@ -12,3 +12,6 @@ the summing node drops to about 0.78 V at the start of phi2. Two gates in parall
 summing-node switch. With one gate there, benches/settle.sp left 0.2 % of the step
 unsettled in ss_cold. The gate reads 22 kohm at 0.9 V and 0.88 kohm at 1.2 V in ss_cold
 with its well on vcm, and 59 kohm and 1.7 kohm with its well on vdd.
+
+These gates are now one unit each of low-threshold devices with their pmos wells on vrefp,
+which reads 1.47 kohm at 0.9 V in ss_cold (int1-vcm-wells.rst).
