@@ -29,3 +29,9 @@ track is next to the vcm track. Putting the summing gates outside, so that both 
 tracks lie between those of the summing nodes, gave 0.64 mV at tt and 1.09 mV at ff_hot, but the
 sample bench then ran for 24 minutes at ff_hot and did not finish in 30 minutes at ss_cold,
 against about 6 minutes with the mirrored rows, so that order was not kept.
+
+With the mirrored rows the offset row still holds. Over its 30 mismatch samples at tt the
+offset lies between -0.89 and 3.11 mV with a sigma of 0.98 mV, against -2.27 to 1.93 mV before
+(``signoff sim signoff/liamash.toml offset --corner tt``). The gain code of the test mode reads
+192 at ss_cold (``signoff sim signoff/liamash.toml testmode --corner ss_cold``), where it read
+188 before the change.
