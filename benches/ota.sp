@@ -68,35 +68,23 @@ xprobe sumn sump inn inp outp outn xota.vctrl xota.vbref vss loop_probe
 xdac vdd vss phi2d phi2db vss selp selpb seln selnb liamash_dacdrv
 xgatein vdd vss phi1d phi1db vdd vss phi1d_in phi1db_in liamash_phase_gate
 xgateoff vdd vss phi1d phi1db vss vdd phi1d_off phi1db_off liamash_phase_gate
-xinp1 topp vcm phi1d_in phi1db_in vcm vss liamash_tg
-xinp2 topp vcm phi1d_in phi1db_in vcm vss liamash_tg
-xinp3 topp vcm phi1d_in phi1db_in vcm vss liamash_tg
-xinp4 topp vcm phi1d_in phi1db_in vcm vss liamash_tg
-xzerop topp vcm phi1d_off phi1db_off vcm vss liamash_tg
-xfs4p1 topp vcm phi1d_off phi1db_off vcm vss liamash_tg
-xfs4p2 topp vcm phi1d_off phi1db_off vcm vss liamash_tg
-xfs4p3 topp vcm phi1d_off phi1db_off vcm vss liamash_tg
+xinp topp vcm phi1d_in phi1db_in vrefp vss liamash_int1_tg
+xzerop topp vcm phi1d_off phi1db_off vrefp vss liamash_int1_tg
+xfs4p topp vcm phi1d_off phi1db_off vrefp vss liamash_int1_tg
 xrefpp topp vrefp selp selpb vdd vss liamash_tg
 xrefnp topp vrefn seln selnb vdd vss liamash_tg
 xcs1p botp topp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcmp botp vcm phi1 phi1b vcm vss liamash_tg
-xsum1p botp sumn phi2 phi2b vcm vss liamash_tg
-xsum2p botp sumn phi2 phi2b vcm vss liamash_tg
+xcmp botp vcm phi1 phi1b vrefp vss liamash_int1_tg
+xsump botp sumn phi2 phi2b vrefp vss liamash_int1_tg
 xci1p sumn outp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 m=4
-xinn1 topn vcm phi1d_in phi1db_in vcm vss liamash_tg
-xinn2 topn vcm phi1d_in phi1db_in vcm vss liamash_tg
-xinn3 topn vcm phi1d_in phi1db_in vcm vss liamash_tg
-xinn4 topn vcm phi1d_in phi1db_in vcm vss liamash_tg
-xzeron topn vcm phi1d_off phi1db_off vcm vss liamash_tg
-xfs4n1 topn vcm phi1d_off phi1db_off vcm vss liamash_tg
-xfs4n2 topn vcm phi1d_off phi1db_off vcm vss liamash_tg
-xfs4n3 topn vcm phi1d_off phi1db_off vcm vss liamash_tg
+xinn topn vcm phi1d_in phi1db_in vrefp vss liamash_int1_tg
+xzeron topn vcm phi1d_off phi1db_off vrefp vss liamash_int1_tg
+xfs4n topn vcm phi1d_off phi1db_off vrefp vss liamash_int1_tg
 xrefpn topn vrefn selp selpb vdd vss liamash_tg
 xrefnn topn vrefp seln selnb vdd vss liamash_tg
 xcs1n botn topn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcmn botn vcm phi1 phi1b vcm vss liamash_tg
-xsum1n botn sump phi2 phi2b vcm vss liamash_tg
-xsum2n botn sump phi2 phi2b vcm vss liamash_tg
+xcmn botn vcm phi1 phi1b vrefp vss liamash_int1_tg
+xsumn botn sump phi2 phi2b vrefp vss liamash_int1_tg
 xci1n sump outn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 m=4
 cwsump sump vss 5f
 cwsumn sumn vss 5f
