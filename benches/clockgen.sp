@@ -6,11 +6,13 @@ rclk clk_src clk 1k
 
 xclock vdd 0 clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db clkc liamash_clockgen
 
-* gates of about 15 transmission gates on each phase
+* Gate loads of the core's schematic, summed from the devices on each phase,
+* are 90 to 115 fF, except phi1db at about 235 fF (the three phase gates and
+* the stage-2 gates). Each phase takes 200 fF, and phi1db 260 fF.
 cphi1 phi1 0 200f
 cphi1b phi1b 0 200f
 cphi1d phi1d 0 200f
-cphi1db phi1db 0 200f
+cphi1db phi1db 0 260f
 cphi2 phi2 0 200f
 cphi2b phi2b 0 200f
 cphi2d phi2d 0 200f
