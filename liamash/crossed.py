@@ -35,8 +35,8 @@ VCM_FIGURES = [
     ("vcm_drawn_peak_ua", "uA", "peak current drawn from the vcm source"),
     ("vcm_returned_peak_ua", "uA", "peak current returned into the vcm source"),
     ("vcm_returned_clock_peak_ua", "uA", "largest one-clock mean returned into the vcm source"),
-    ("well_mean_ua", "uA", "mean current of all vcm wells"),
-    ("well_peak_ua", "uA", "peak current of all vcm wells"),
+    ("well_mean_ua", "uA", "mean current of all mid-rail wells"),
+    ("well_peak_ua", "uA", "peak current of all mid-rail wells"),
     ("well_int1_peak_ua", "uA", "peak well current, stage-1 switches"),
     ("well_int2_peak_ua", "uA", "peak well current, stage-2 switches"),
     ("well_ota1_peak_ua", "uA", "peak well current, OTA1 CMFB switches"),
@@ -220,13 +220,16 @@ def vcm_section(runs, problems):
     header = ["Figure", "Unit"] + [f"{label}, ``{corner}``" for _, label in VCM_RUNS for corner in VCM_CORNERS]
     return section(
         "Current into vcm",
-        "The pmos wells of the switches that sit near mid-rail are tied to vcm, so a node above "
-        "vcm forward biases a junction into the external vcm. The whole core is powered up from a "
+        "A pmos well of a mid-rail gate on vcm would be forward biased into the external vcm by "
+        "any node above it. The stage-1 gates therefore have their wells on vrefp, the top of the "
+        "input range, and the stage-2 gates and both amplifiers' cmfb switches sit on a well node "
+        "held at the higher of vdd and vcm, because vcm and the references come up before the "
+        "supply. The whole core is powered up from a "
         "1 us supply ramp and runs 40 clocks with a small input (power-up), and then 40 clocks "
         "with +-0.6 V a side, twice full scale, so that both integrators rail (overload). The vcm "
         "source sits behind 20 ohm with 100 pF on the pin. Drawn current flows out of the source "
         "into the core, and returned current flows back into it. The well currents are the "
-        "junction currents of every pmos with its well on vcm, positive into the well.",
+        "junction currents of the pmos of every mid-rail gate, positive into the well.",
         list_table(header, table),
         "The gates whose wells carry more than 0.1 uA at their peak in either run are listed below.",
         list_table(["Gate", "Peak at ``ss_cold`` (uA)", "Peak at ``ff_hot`` (uA)"], gate_table),
