@@ -229,13 +229,15 @@ Made by ``make crossed`` on revision ea8136d with uncommitted changes, from the 
 Current into vcm
 ----------------
 
-The pmos wells of the switches that sit near mid-rail are tied to vcm, so a node above vcm forward
-biases a junction into the external vcm. The whole core is powered up from a 1 us supply ramp and
-runs 40 clocks with a small input (power-up), and then 40 clocks with +-0.6 V a side, twice full
-scale, so that both integrators rail (overload). The vcm source sits behind 20 ohm with 100 pF on
-the pin. Drawn current flows out of the source into the core, and returned current flows back into
-it. The well currents are the junction currents of every pmos with its well on vcm, positive into
-the well.
+A pmos well of a mid-rail gate on vcm would be forward biased into the external vcm by any node
+above it. The stage-1 gates therefore have their wells on vrefp, the top of the input range, and the
+stage-2 gates and both amplifiers' cmfb switches sit on a well node held at the higher of vdd and
+vcm, because vcm and the references come up before the supply. The whole core is powered up from a 1
+us supply ramp and runs 40 clocks with a small input (power-up), and then 40 clocks with +-0.6 V a
+side, twice full scale, so that both integrators rail (overload). The vcm source sits behind 20 ohm
+with 100 pF on the pin. Drawn current flows out of the source into the core, and returned current
+flows back into it. The well currents are the junction currents of the pmos of every mid-rail gate,
+positive into the well.
 
 .. list-table::
    :header-rows: 1
@@ -248,76 +250,76 @@ the well.
      - overload, ``ff_hot``
    * - mean current drawn from the vcm source
      - uA
-     - -5.08
-     - -11.4
-     - 0.461
-     - -64
+     - -24.5
+     - -4.78
+     - 1.15
+     - 0.0466
    * - peak current drawn from the vcm source
      - uA
-     - 90.1
-     - 916
-     - 54.8
-     - 34.9
+     - 96.5
+     - 671
+     - 89.1
+     - 72.1
    * - peak current returned into the vcm source
      - uA
-     - 74.6
-     - 539
-     - 46.3
-     - 146
+     - 378
+     - 346
+     - 22.4
+     - 32.1
    * - largest one-clock mean returned into the vcm source
      - uA
-     - 69.4
-     - 473
-     - 0.0956
-     - 73.2
-   * - mean current of all vcm wells
+     - 368
+     - 291
+     - -0.505
+     - 0.444
+   * - mean current of all mid-rail wells
      - uA
-     - 3.18e-05
-     - 3.07
-     - 0.0295
-     - 64.3
-   * - peak current of all vcm wells
+     - -4.13e-05
+     - -6.43e-05
+     - -4.67e-05
+     - 0.00153
+   * - peak current of all mid-rail wells
      - uA
-     - 0.734
-     - 841
-     - 7.7
-     - 577
+     - -1.12e-05
+     - 0.179
+     - -3.32e-05
+     - 0.0265
    * - peak well current, stage-1 switches
      - uA
-     - 9e-06
-     - 8.13
-     - 0.013
-     - 41.1
+     - -2.96e-06
+     - 0.179
+     - -4.86e-06
+     - 0.0267
    * - peak well current, stage-2 switches
      - uA
-     - 0.00595
-     - 419
-     - 0.0701
-     - 91.8
+     - 1.12e-06
+     - 0.001
+     - -1.2e-05
+     - -3.08e-05
    * - peak well current, OTA1 CMFB switches
      - uA
-     - 0.00258
-     - 100
-     - 0.0303
-     - 40.7
+     - -4.05e-06
+     - 0.000103
+     - -7.76e-06
+     - -4.77e-05
    * - peak well current, OTA2 CMFB switches
      - uA
-     - 0.734
-     - 669
-     - 7.69
-     - 441
+     - -4.06e-06
+     - 0.0383
+     - -8.13e-06
+     - 0.000317
    * - highest stage-1 output
      - V
-     - 1.57
-     - 1.66
+     - 1.58
+     - 1.96
      - 1.64
-     - 1.64
+     - 1.88
    * - highest stage-2 output
      - V
-     - 1.73
-     - 1.77
+     - 1.61
+     - 2.1
      - 1.79
-     - 1.79
+     - 2.09
 
 The gates whose wells carry more than 0.1 uA at their peak in either run are listed below.
 
@@ -327,107 +329,11 @@ The gates whose wells carry more than 0.1 uA at their peak in either run are lis
    * - Gate
      - Peak at ``ss_cold`` (uA)
      - Peak at ``ff_hot`` (uA)
-   * - ``xcore.xint2.xota.xmw10``
-     - 7.69
-     - 441
-   * - ``xcore.xint2.xota.xmw12``
+   * - ``xcore.xint1.xsumn``
      - below 0.1
-     - 325
-   * - ``xcore.xint2.xca1p``
-     - below 0.1
-     - 149
-   * - ``xcore.xint2.xca1n``
-     - below 0.1
-     - 110
-   * - ``xcore.xint2.xca2n``
-     - below 0.1
-     - 105
-   * - ``xcore.xint2.xca2p``
-     - below 0.1
-     - 101
-   * - ``xcore.xint1.xota.xmw10``
-     - below 0.1
-     - 66.8
-   * - ``xcore.xint1.xota.xmw12``
-     - below 0.1
-     - 45.1
-   * - ``xcore.xint2.xota.xmw2``
-     - below 0.1
-     - 7.63
-   * - ``xcore.xint1.xinp1``
-     - below 0.1
-     - 7.35
-   * - ``xcore.xint1.xinp4``
-     - below 0.1
-     - 7.35
-   * - ``xcore.xint1.xinp2``
-     - below 0.1
-     - 7.35
-   * - ``xcore.xint1.xinp3``
-     - below 0.1
-     - 7.35
-   * - ``xcore.xint1.xota.xmw2``
-     - below 0.1
-     - 7.32
-   * - ``xcore.xint2.xota.xmw4``
-     - below 0.1
-     - 4.42
-   * - ``xcore.xint1.xzerop``
-     - below 0.1
-     - 3.31
-   * - ``xcore.xint1.xfs4p2``
-     - below 0.1
-     - 3.31
-   * - ``xcore.xint1.xfs4p1``
-     - below 0.1
-     - 3.31
-   * - ``xcore.xint1.xfs4p3``
-     - below 0.1
-     - 3.31
-   * - ``xcore.xint1.xota.xmw4``
-     - below 0.1
-     - 3.29
-   * - ``xcore.xint1.xsum2p``
-     - below 0.1
-     - 1.71
-   * - ``xcore.xint1.xsum1p``
-     - below 0.1
-     - 1.71
-   * - ``xcore.xint1.xsum1n``
-     - below 0.1
-     - 1.56
-   * - ``xcore.xint1.xsum2n``
-     - below 0.1
-     - 1.56
-   * - ``xcore.xint1.xcmp``
-     - below 0.1
-     - 0.857
-   * - ``xcore.xint1.xcmn``
-     - below 0.1
-     - 0.748
-   * - ``xcore.xint2.xcb0p``
-     - below 0.1
-     - 0.711
-   * - ``xcore.xint2.xcb0n``
-     - below 0.1
-     - 0.493
-   * - ``xcore.xint2.xshare2p``
-     - below 0.1
-     - 0.491
-   * - ``xcore.xint2.xshare2n``
-     - below 0.1
-     - 0.377
-   * - ``xcore.xint2.xcc2.xc0p``
-     - below 0.1
-     - 0.118
-   * - ``xcore.xint2.xcc3.xc0p``
-     - below 0.1
-     - 0.118
-   * - ``xcore.xint2.xcc1.xc0p``
-     - below 0.1
-     - 0.118
+     - 0.111
 
-Made by ``make vcm-well`` on revision 44ce35c with uncommitted changes, from the logs in
+Made by ``make vcm-well`` on revision 3a5ffc1 with uncommitted changes, from the logs in
 ``build/vcm-well/spec/vcmwell/CORNER``.
 
 Comparator threshold mismatch

@@ -92,8 +92,9 @@ test that covers it now, or the pending entry that will.
        row at ss_cold.
      - serious
      - The selection is the sampling gate itself: one gate a source, each on its own copy of
-       phi1d gated by its select, wells on vcm as the other stage-1 gates. The pin gate is four
-       gate units, the vcm and +FS/4 gates one each. Taps 9 and 15 carry 1 pF of MIM.
+       phi1d gated by its select. Every mid-rail gate of stage 1 is one gate of low-threshold
+       devices (nmos 20/0.15 um, pmos 10/0.35 um) with its well on vrefp, about 1.5 kohm at
+       0.9 V in ss_cold. Taps 9 and 15 carry 1 pF of MIM.
      - sample bench and its row sample_input_error at every corner and the crossed corners;
        gain_check and function rows
    * - 12
@@ -133,9 +134,12 @@ test that covers it now, or the pending entry that will.
      - The pmos wells of the mid-rail gates sit on vcm and are forward biased when a plate rises
        above vcm, most at power-up and overload.
      - minor
-     - Measured by the vcmwell deck: in overload at ff_hot about 64 uA flows into the external
-       vcm through the pin gates, the Ca switches and the CMFB switches of both amplifiers, and
-       17 to 36 uA a clock at power-up. Not mended yet, so it stands in signoff/pending.
+     - The first cut drove about 64 uA into the external vcm in overload at ff_hot through the
+       pin gates, the Ca switches and the CMFB switches of both amplifiers, and up to 669 uA at
+       power-up. The stage-1 gates now have their wells on vrefp, and the stage-2 gates and the
+       CMFB switches sit on a well node held at the higher of vdd and vcm by two small pmos,
+       because vcm and the references come up before the supply (doc/notes/int1-vcm-wells.rst,
+       int2-vcm-wells.rst, ota-cmfb-wells.rst).
      - power-up and overload runs of the vcmwell deck at ss_cold and ff_hot
        (``make vcm-well``, doc/crossed_corners.rst)
    * - 18
@@ -148,8 +152,9 @@ test that covers it now, or the pending entry that will.
        the half that each opening leaves on the plate is refilled from the tap every clock, which
        shifts the gain code by about -1.6%.
      - serious
-     - Only the pin gate is sized for resistance. The vcm and +FS/4 gates keep one gate unit
-       (about 38 fF of channel), and the decoupled tap absorbs the kick.
+     - The pin, vcm and +FS/4 gates are one low-threshold gate each (about 55 fF of channel),
+       which is on in strong inversion at every tap at ss_cold, and the decoupled tap absorbs the
+       kick (doc/notes/int1-fs4-gate.rst).
      - sample bench; gain_check row at every corner
    * - 20
      - The CI table put the 1024-clock sine job over the plan's rule for one job and left no
