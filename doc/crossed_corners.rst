@@ -72,39 +72,39 @@ bound is marked fail, and one that is absent from its log is marked missing.
    * - ota_dc_gain
      - ``ota.dc_gain_db``
      - >= 56 dB
-     - 64.1
-     - 67.7
-     - 53.7 fail
-     - 68.5
-     - 65.6
-     - 66.4
+     - 64.8
+     - 70.4
+     - 59.8
+     - 70.3
+     - 66.9
+     - 68.1
    * - ota_phase_margin
      - ``ota.phase_margin_deg``
      - >= 60 deg
-     - 72.6
-     - 70
-     - 70.8
-     - 68.8
-     - 68.1
-     - 73.3
+     - 71.5
+     - 68.9
+     - 69.6
+     - 67.6
+     - 65.2
+     - 72.2
    * - cmfb_phase_margin
      - ``ota.cmfb_phase_margin_deg``
      - >= 45 deg
-     - 79.5
-     - 79.1
-     - 82.3
-     - 81.8
-     - 80.6
-     - 78.9
+     - 80.3
+     - 80.2
+     - 83.3
+     - 82.8
+     - 80.5
+     - 79.9
    * - settling_error
      - ``settle.error_pct``
      - <= 0.1 %
-     - 0.00817
-     - 0.00556
-     - 0.0319
-     - 0.00264
-     - 0.00854
-     - 0.00167
+     - 0.0133
+     - 0.0194
+     - 0.0484
+     - 0.0085
+     - 0.00534
+     - 0.0114
    * - bias_startup
      - ``bias.startup_us``
      - <= 10 us
@@ -126,104 +126,104 @@ bound is marked fail, and one that is absent from its log is marked missing.
    * - nonoverlap
      - ``clockgen.nonoverlap_ns``
      - >= 1 ns
-     - 2.22
-     - 1.32
-     - 1.65
-     - 1.03
-     - 2.13
-     - 1.2
+     - 2.26
+     - 1.34
+     - 1.73
+     - 1.08
+     - 2.17
+     - 1.25
    * - sample_input_error
      - ``sample.input_error_pct``
      - <= 0.5 % FS
-     - 0.245
-     - 0.275
-     - 0.378
-     - 0.295
-     - 0.381
-     - 0.234
+     - missing
+     - 0.271
+     - missing
+     - missing
+     - missing
+     - 0.326
    * - gated_phase_lag
      - ``sample.gated_lag_ns``
      - >= 0.5 ns
-     - 2
-     - 1.12
-     - 1.5
-     - 0.865
-     - 1.95
-     - 0.998
+     - missing
+     - 1.03
+     - missing
+     - missing
+     - missing
+     - 0.918
    * - gated_phase_gap
      - ``sample.gated_gap_ns``
      - >= 0.5 ns
-     - 1.98
-     - 1.18
-     - 1.49
-     - 0.94
-     - 1.88
-     - 1.09
+     - missing
+     - 1.16
+     - missing
+     - missing
+     - missing
+     - 1.08
    * - fs4_error
      - ``sample.fs4_error_pct``
      - not judged
-     - -0.245
-     - -0.24
-     - -0.378
-     - -0.121
-     - -0.381
-     - -0.234
+     - missing
+     - -0.0526
+     - missing
+     - missing
+     - missing
+     - -0.0315
    * - pin_p0125_error
      - ``sample.pin_p0125_error_pct``
      - not judged
-     - -0.11
-     - 0.122
-     - 0.0222
-     - -0.229
-     - -0.254
-     - 0.00722
+     - missing
+     - 0.271
+     - missing
+     - missing
+     - missing
+     - 0.326
    * - pin_n0125_error
      - ``sample.pin_n0125_error_pct``
      - not judged
-     - 0.128
-     - -0.207
-     - 0.139
-     - 0.026
-     - -0.251
-     - -0.168
+     - missing
+     - -0.0615
+     - missing
+     - missing
+     - missing
+     - 0.163
    * - pin_p0375_error
      - ``sample.pin_p0375_error_pct``
      - not judged
-     - 0.158
-     - -0.089
-     - -0.03
-     - 0.211
-     - 0.0858
-     - 0.121
+     - missing
+     - 0.232
+     - missing
+     - missing
+     - missing
+     - 0.124
    * - pin_n0375_error
      - ``sample.pin_n0375_error_pct``
      - not judged
-     - 0.11
-     - -0.275
-     - 0.0217
-     - -0.0611
-     - -0.153
-     - -0.113
+     - missing
+     - -0.0263
+     - missing
+     - missing
+     - missing
+     - -0.0505
    * - pin_p0625_error
      - ``sample.pin_p0625_error_pct``
      - not judged
-     - 0.084
-     - 0.0801
-     - 0.0103
-     - 0.155
-     - -0.221
-     - 0.135
+     - missing
+     - 0.251
+     - missing
+     - missing
+     - missing
+     - 0.288
    * - pin_n0625_error
      - ``sample.pin_n0625_error_pct``
      - not judged
-     - -0.00449
-     - -0.222
-     - -0.156
-     - -0.295
-     - 0.0419
-     - -0.015
+     - missing
+     - 0.0613
+     - missing
+     - missing
+     - missing
+     - -0.00943
 
-Made by ``make crossed`` on revision ea8136d with uncommitted changes, from the logs in
+Made by ``make crossed`` on revision affcddb, from the logs in
 ``build/crossed/BENCH/spec/BENCH/CORNER``.
 
 Current into vcm

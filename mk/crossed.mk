@@ -28,9 +28,9 @@ comparator-mismatch: netlists layout
 		status=$$?; mkdir -p build/comparator-mismatch; echo $$status > build/comparator-mismatch/exit_status
 	$(PYTHON) -m liamash.crossed mismatch --runs build/comparator-mismatch
 
-# Both test codes at the first CODE_SAMPLES mismatch samples at tt. The offset row's 30 samples
-# put the most negative stage-1 offset at sample 1 and the most positive at sample 7. A sample
-# outside a row's bound makes signoff exit 1, so the code lines decide.
+# Both test codes at the first CODE_SAMPLES mismatch samples at tt. The zero code of each sample
+# is its stage-1 offset as the whole core sees it. A sample outside a row's bound makes signoff
+# exit 1, so the code lines decide.
 CODE_SAMPLES ?= 7
 
 code-extremes: netlists layout logic-vvp

@@ -26,3 +26,7 @@ The extra iterations follow the amplifier netlist together with the stage-2 gate
 strength of the well pair. The cause is not found yet. The bench keeps its record and its settings
 and takes a time-out of 60 minutes, in signoff/liamash.toml and in the crossed-corner
 configuration.
+
+In the CI run of revision affcddb, with up to eight runs sharing the machine, the bench took
+12.5 minutes at ss_cold and 21.5 minutes at tt, and at ff_hot it was stopped by the 60-minute
+time-out. Its three rows stand in signoff/pending until the cause is found.

@@ -32,37 +32,39 @@ Y = z^-1 Y1 + (1 - z^-1) Y2, which cancels the stage-1 error and leaves the flas
 
 ## Results
 
-Every figure below comes from the CI run of revision f3e3f89 (`make test`, which runs
-`signoff run signoff/liamash.toml`), unless the row names another run. In every bench that
-holds it, liamash_int1 is simulated from its extraction (capacitance only). The other blocks are
-schematic netlists with junction areas and estimated wire loads, so signoff prints "met on the
-schematic". The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high) and ff_hot
-(1.98 V, 85 C, passives low).
+Every figure below comes from the CI run of revision affcddb (`make test`, which runs
+`signoff run signoff/liamash.toml`), unless the row names another run. That run failed: the sample
+bench at ff_hot ran past its 60-minute time-out, so the three sample rows have no figure there and
+now stand in signoff/pending (doc/notes/sample-bench-cost.rst). Every other row of the
+configuration was met or is pending as before. In every bench that holds it, liamash_int1 is
+simulated from its extraction (capacitance only). The other blocks are schematic netlists with
+junction areas and estimated wire loads, so signoff prints "met on the schematic". The corners are
+tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 85 C, passives low).
 
 | row or figure | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| stage-1 OTA DC gain (ota_dc_gain) | >= 56 dB | 68.5 | 64.7 | 68.5 | extracted int1 |
-| the same at ff_hot with 1.62 V (ota_dc_gain_ff_low_supply, project row) | >= 56 dB | | | 53.7, missed, pending | extracted int1 |
-| stage-1 settling error, largest step (settling_error) | <= 0.1% | 0.0014 | 0.048 | 0.008 | extracted int1 |
-| differential phase margin, worst of OTA1 and OTA2 (ota_phase_margin) | >= 60 deg | 70.7 | 71.6 | 71.6 | schematic loop copies |
-| common-mode phase margin (cmfb_phase_margin) | >= 45 deg | 80.6 | 78.3 | 82.1 | schematic loop copies |
-| SNDR, whole core with logic, -3 dBFS, 5 cycles in 1024 clocks (function_typical, function) | >= 58 dB | 68.6 | 66.4 | 68.4 | extracted int1 |
-| in-band HD3 of the same record | | -70.3 dBc | -73.2 dBc | -71.4 dBc | extracted int1 |
-| gain-check code, error against 192 (gain_check) | +-4% | 190, -1.04% | 188, -2.08% | 192, 0% | extracted int1 |
-| supply current, reference excluded (supply_current) | <= 280 uA | 270.5 | | | extracted int1 |
-| reference current from vrefp, into vrefn | | 9.3, 8.7 uA | | | extracted int1 |
-| stage-1 input offset, 30 fixed-seed samples (offset) | +-5 mV | -2.04 to +1.89 mV | | | extracted int1 |
-| sampled input error, worst of +FS/4 and six pin levels (sample_input_error, project row) | <= 0.5% FS | 0.20 | 0.57, missed, pending | 0.17 | extracted int1 |
-| gated sampling phase after phi1, and its gap to phi2 (project rows, ns) | >= 0.5 ns | 1.33, 1.33 | 1.95, 1.87 | 1.00, 1.09 | extracted int1 |
+| stage-1 OTA DC gain (ota_dc_gain) | >= 56 dB | 69.7 | 68.6 | 68.0 | extracted int1 |
+| the same at ff_hot with 1.62 V (ota_dc_gain_ff_low_supply, project row) | >= 56 dB | | | 59.8 | extracted int1 |
+| stage-1 settling error, largest step (settling_error) | <= 0.1% | 0.0030 | 0.0137 | 0.0035 | extracted int1 |
+| differential phase margin, worst of OTA1 and OTA2 (ota_phase_margin) | >= 60 deg | 69.6 | 68.7 | 70.4 | schematic loop copies |
+| common-mode phase margin (cmfb_phase_margin) | >= 45 deg | 81.8 | 78.7 | 83.1 | schematic loop copies |
+| SNDR, whole core with logic, -3 dBFS, 5 cycles in 1024 clocks (function_typical, function) | >= 58 dB | 66.9 | 68.1 | 71.3 | extracted int1 |
+| in-band HD3 of the same record | | -68.8 dBc | -71.2 dBc | -73.1 dBc | extracted int1 |
+| gain-check code, error against 192 (gain_check) | +-4% | 192, 0% | 190, -1.04% | 192, 0% | extracted int1 |
+| supply current, reference excluded (supply_current) | <= 280 uA | 264.7 | | | extracted int1 |
+| reference current from vrefp, into vrefn | | 8.3, 8.5 uA | | | extracted int1 |
+| stage-1 input offset, 30 fixed-seed samples (offset) | +-5 mV | -0.43 to +3.37 mV | | | extracted int1 |
+| sampled input error, worst of +FS/4 and six pin levels (sample_input_error, project row) | <= 0.5% FS | 0.31 | 0.19 | no figure, time-out, pending | extracted int1 |
+| gated sampling phase after phi1, and its gap to phi2 (project rows, ns) | >= 0.5 ns | 1.25, 1.37 | 1.79, 1.89 | no figure, pending | extracted int1 |
 | bias start-up (bias_startup) | <= 10 us | 0 | 0.04 | 0 | schematic |
 | comparator decision at 1 mV (decision_time, stretch) | <= 5 ns | 1.47 | 2.36 | 1.21 | schematic |
-| zero code, tm = 01 (`make zero-code`) | | -2 | | | extracted int1 |
+| zero code, tm = 01 (`make zero-code`, revision 3a5ffc1) | | 2 | | | extracted int1 |
 | model rows (sndr, dynamic_range, model_agreement) | | not built | | | pending |
 | logic rows (logic_bench, logic_reset, flow_violations, flow_slack) | | not built | | | pending |
 
-The tester's gain from the two codes at tt is (190 + 2) / 192 = 1.000. The +FS/4 code at ss_cold
-is 2.1% low because the +FS/4 taps at 0.825 V and 0.975 V are sampled in weak inversion at
-1.62 V and -40 C (doc/notes/int1-fs4-gate.rst).
+The tester's gain from the two codes at tt is (192 - 2) / 192 = 0.990. The offset carries about
+1.3 mV of systematic offset of the extraction, from unequal wiring on the two bottom plates
+(doc/notes/int1-layout-offset.rst).
 
 ### Drawn integrator
 
@@ -70,46 +72,50 @@ liamash_int1 is drawn by layout/liamash_int1.tcl with the kit's device generator
 (`make layout`, doc/liamash_int1_layout.png). Cs1 and Ci1 of both sides form a 5 x 2 common
 centroid MIM array in a ring of dummies, the input pair is a common-centroid quad with dummies,
 and the folding sources and sinks are interdigitated. `signoff run signoff/liamash_int1.toml`
-gives zero DRC errors in KLayout and Magic, an LVS match (120 devices, 25 ports) and 3489 fF of
-extracted wiring. Its area is 89,450 um2 (about 250 x 360 um). In that configuration the drawn
+gives zero DRC errors in KLayout and Magic, an LVS match (99 devices, 25 ports) and 3249 fF of
+extracted wiring. Its area is 90,608 um2. In that configuration the drawn
 integrator is the only cell. The settle bench takes the rest of the stage-1 loop (bias, clock
 generator, comparators and stage 2) from their schematic netlists, which signoff reports as
-devices in no layout, and judges the settling row on the extraction at every corner.
+devices in no layout, and judges the settling row on the extraction at every corner. Its last run,
+on the files of revision affcddb and outside CI, because the CI run stopped before it, ended in
+SIGNOFF PASS.
 
 ### Runs outside CI
 
 | run | result |
 |---|---|
-| `make crossed`, six crossed corners | every row met but the DC gain at ff, 85 C, 1.62 V (53.7 dB); doc/crossed_corners.rst |
-| `make vcm-well`, liamash_int1 as its schematic because the deck reads device currents | about 64 uA into the external vcm in overload at ff_hot and 17 to 36 uA a clock at power-up; not mended, pending |
+| `make crossed`, six crossed corners (run on revision 3a5ffc1, table written on affcddb, same circuits) | every figure read meets its bound; the lowest DC gain is 59.8 dB at ff, 85 C, 1.62 V. The sample bench finished at two corners only (input error 0.27 and 0.33% FS): at the other four it was stopped by the 30-minute time-out of 3a5ffc1, which affcddb raised to 60 minutes (doc/notes/sample-bench-cost.rst); doc/crossed_corners.rst |
+| `make vcm-well`, liamash_int1 as its schematic because the deck reads device currents (revision 3a5ffc1) | no mid-rail well carries more than 0.18 uA at its peak at ss_cold or ff_hot; in overload the mean current into vcm is 1.15 uA (ss_cold) and 0.05 uA (ff_hot). While the supply ramps, the gates conduct from vrefp into vcm with up to 368 uA in one clock |
 | `make comparator-mismatch`, 30 samples at tt | stage-1 threshold sigma 1.74 mV, flash 1.89 mV (plan: 3 mV) |
-| `make code-extremes`, both codes at mismatch samples 1 to 7 at tt | sample 1 (offset -2.04 mV): gain code 186 (-3.1%), zero code -2, tester's gain 0.979; sample 7 (+1.89 mV): 192 and 0, gain 1.000; samples 2 to 6: gain codes 186 to 192, zero codes -4 to 2 |
+| `make code-extremes`, both codes at mismatch samples 1 to 7 at tt (revision 3a5ffc1) | gain codes 188 to 194 (-2.1% to +1.0%), zero codes -2 to 4, tester's gain 0.979 to 1.010. The same seeds give +0.31 to +3.30 mV in the offset deck, whose extremes are now samples 21 (-0.43 mV) and 30 (+3.37 mV), and the zero codes do not follow those offsets one for one (sample 5: 0.64 mV, zero code 4), so the codes at the offset extremes are not established by this run |
 
 ### CPU and CI time
 
 With `set xtrtol=7` in the decks with the logic and `option klu` in the whole-core transients, a
 whole-core clock costs about the same with the logic as without it (doc/notes/sim-settings.rst).
-The whole `bash .ci/run` on a clean clone of revision f3e3f89, with an empty HOME and nothing
-else running on the 8-core machine, took 2881 s (48 min), of which the spec check of
-signoff/liamash.toml took 2748 s and signoff/liamash_int1.toml about 2 min. With up to eight runs
-sharing the cores, the 1050-clock sine record with the logic took 2185 s of analysis at tt
-(2.08 s a clock), 2249 s at ss_cold (2.14 s) and 2057 s at ff_hot (1.96 s), and the 320-clock
-testmode record 600 s at tt (1.88 s). The three sine records run side by side and set the length
-of CI, which is within the 90 minutes that the plan allows and over the specification's 30-minute
-aim, so ci_job_time stays in signoff/pending.
+The last whole `bash .ci/run`, on a clean clone of revision affcddb with an empty HOME, took
+4122 s (69 min) and failed: the sample bench at ff_hot was stopped by its 60-minute time-out, after
+which signoff/liamash_int1.toml did not run. For its first 38 minutes nothing else ran on the
+8-core machine. From then on, with only four of its runs left, four crossed-corner runs of the
+sample bench shared the machine, each on a core of its own. With up to eight runs sharing the
+cores, the 1050-clock sine records with the logic took 31 to 35 minutes each (about 1.8 to 2.0 s a
+clock), the 320-clock testmode record 8.3 minutes at tt, and the sample bench 12.5 minutes at
+ss_cold, 21.5 at tt and more than 60 at ff_hot. The last green run, on a clean clone of f3e3f89,
+took 2881 s (48 min). Both are over the specification's 30-minute aim, so ci_job_time stays in
+signoff/pending.
 
 ## Blocks
 
 | cell | form | contents |
 |---|---|---|
-| liamash_ota | xschem | folded cascode, NMOS input pair (W 60 L 1.65), switched-capacitor CMFB; every current mirrors ibias |
+| liamash_ota | xschem | folded cascode, NMOS input pair (W 60 L 1.65), switched-capacitor CMFB with a cascoded replica of the sinks, its switch wells held at the higher of vdd and vcm; every current mirrors ibias |
 | liamash_tg | xschem | transmission gate |
 | liamash_dacdrv | xschem | routes one DAC element to vrefp or vrefn during phi2d |
 | liamash_comparator | xschem | StrongARM with a signal and a reference pair, reset on every node, SR latch |
 | liamash_clockgen | xschem | non-overlapping two-phase generator with delayed phases and the comparator clock |
 | liamash_bias | xschem | self-biased cascode constant-gm bias on res_high_po, with start-up |
 | liamash_ladder | xschem | 24 res_high_po units from vrefn to vrefp, MIM on the flash and +FS/4 taps |
-| liamash_int1 | SPICE, drawn | stage 1: OTA1, Cs1 = 250 fF, Ci1 = 1 pF, DAC switches, and the input selection as the sampling gates (pins 4 units, vcm 1, +FS/4 taps 3); drawn by layout/liamash_int1.tcl in Magic |
+| liamash_int1 | SPICE, drawn | stage 1: OTA1, Cs1 = 250 fF, Ci1 = 1 pF, DAC switches, and the input selection as the sampling gates (pins, vcm, +FS/4 taps); every mid-rail gate is one gate of low-threshold devices with its well on vrefp; drawn by layout/liamash_int1.tcl in Magic |
 | liamash_int2 | SPICE | stage 2: OTA2 at two thirds of the bias, Ca, Cb, Cc, Ci2 on 41.7 fF units, mid-rail gates of low-threshold devices on a well that follows vdd |
 | liamash_phase_gate | SPICE | a gated copy of phi1d and its complement for each sampling gate, and the select inverters |
 | liamash_core | SPICE | both integrators, four comparators, ladder, clock generator, bias, select gating |
@@ -152,7 +158,7 @@ targets run outside CI, and their results are recorded in the files named:
 | `make vcm-well` | power-up and overload of the whole core at ss_cold and ff_hot, current into vcm | doc/crossed_corners.rst |
 | `make comparator-mismatch` | 30 fixed-seed samples of the stage-1 and flash thresholds at tt | doc/crossed_corners.rst |
 | `make zero-code` | the testmode record with tm = 01, whose code is ideally 0 | this file |
-| `make code-extremes` | both test codes at the first seven mismatch samples at tt, which hold the extremes of the stage-1 offset | this file |
+| `make code-extremes` | both test codes at the first seven mismatch samples at tt | this file |
 
 ## Tools
 
