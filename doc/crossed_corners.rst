@@ -139,7 +139,7 @@ bound is marked fail, and one that is absent from its log is marked missing.
      - 0.271
      - missing
      - missing
-     - missing
+     - 0.241
      - 0.326
    * - gated_phase_lag
      - ``sample.gated_lag_ns``
@@ -148,7 +148,7 @@ bound is marked fail, and one that is absent from its log is marked missing.
      - 1.03
      - missing
      - missing
-     - missing
+     - 1.79
      - 0.918
    * - gated_phase_gap
      - ``sample.gated_gap_ns``
@@ -157,7 +157,7 @@ bound is marked fail, and one that is absent from its log is marked missing.
      - 1.16
      - missing
      - missing
-     - missing
+     - 1.89
      - 1.08
    * - fs4_error
      - ``sample.fs4_error_pct``
@@ -166,7 +166,7 @@ bound is marked fail, and one that is absent from its log is marked missing.
      - -0.0526
      - missing
      - missing
-     - missing
+     - 0.0246
      - -0.0315
    * - pin_p0125_error
      - ``sample.pin_p0125_error_pct``
@@ -175,7 +175,7 @@ bound is marked fail, and one that is absent from its log is marked missing.
      - 0.271
      - missing
      - missing
-     - missing
+     - -0.0457
      - 0.326
    * - pin_n0125_error
      - ``sample.pin_n0125_error_pct``
@@ -184,7 +184,7 @@ bound is marked fail, and one that is absent from its log is marked missing.
      - -0.0615
      - missing
      - missing
-     - missing
+     - 0.241
      - 0.163
    * - pin_p0375_error
      - ``sample.pin_p0375_error_pct``
@@ -193,7 +193,7 @@ bound is marked fail, and one that is absent from its log is marked missing.
      - 0.232
      - missing
      - missing
-     - missing
+     - 0.0801
      - 0.124
    * - pin_n0375_error
      - ``sample.pin_n0375_error_pct``
@@ -202,7 +202,7 @@ bound is marked fail, and one that is absent from its log is marked missing.
      - -0.0263
      - missing
      - missing
-     - missing
+     - 0.227
      - -0.0505
    * - pin_p0625_error
      - ``sample.pin_p0625_error_pct``
@@ -211,7 +211,7 @@ bound is marked fail, and one that is absent from its log is marked missing.
      - 0.251
      - missing
      - missing
-     - missing
+     - 0.192
      - 0.288
    * - pin_n0625_error
      - ``sample.pin_n0625_error_pct``
@@ -220,10 +220,10 @@ bound is marked fail, and one that is absent from its log is marked missing.
      - 0.0613
      - missing
      - missing
-     - missing
+     - 0.103
      - -0.00943
 
-Made by ``make crossed`` on revision affcddb, from the logs in
+Made by ``make crossed`` on revision 7b81388, from the logs in
 ``build/crossed/BENCH/spec/BENCH/CORNER``.
 
 Current into vcm

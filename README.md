@@ -84,7 +84,7 @@ SIGNOFF PASS.
 
 | run | result |
 |---|---|
-| `make crossed`, six crossed corners (run on revision 3a5ffc1, table written on affcddb, same circuits) | every figure read meets its bound; the lowest DC gain is 59.8 dB at ff, 85 C, 1.62 V. The sample bench finished at two corners only (input error 0.27 and 0.33% FS): at the other four it was stopped by the 30-minute time-out of 3a5ffc1, which affcddb raised to 60 minutes (doc/notes/sample-bench-cost.rst); doc/crossed_corners.rst |
+| `make crossed`, six crossed corners (runs on revision 3a5ffc1, table written on 7b81388, same circuits) | every figure read meets its bound; the lowest DC gain is 59.8 dB at ff, 85 C, 1.62 V. The sample bench gave 0.27, 0.24 and 0.33% FS at ss_m40c_1v98, ss_m40c_1v62_rc_low (a rerun with the 60-minute time-out, 53 min) and ff_85c_1v98_rc_high. At ss_85c_1v62, ff_85c_1v62 and ff_m40c_1v98 it finished neither within the 30-minute time-out of the first run nor within the 60 minutes of the rerun (doc/notes/sample-bench-cost.rst); doc/crossed_corners.rst |
 | `make vcm-well`, liamash_int1 as its schematic because the deck reads device currents (revision 3a5ffc1) | no mid-rail well carries more than 0.18 uA at its peak at ss_cold or ff_hot; in overload the mean current into vcm is 1.15 uA (ss_cold) and 0.05 uA (ff_hot). While the supply ramps, the gates conduct from vrefp into vcm with up to 368 uA in one clock |
 | `make comparator-mismatch`, 30 samples at tt | stage-1 threshold sigma 1.74 mV, flash 1.89 mV (plan: 3 mV) |
 | `make code-extremes`, both codes at mismatch samples 1 to 7 at tt (revision 3a5ffc1) | gain codes 188 to 194 (-2.1% to +1.0%), zero codes -2 to 4, tester's gain 0.979 to 1.010. The same seeds give +0.31 to +3.30 mV in the offset deck, whose extremes are now samples 21 (-0.43 mV) and 30 (+3.37 mV), and the zero codes do not follow those offsets one for one (sample 5: 0.64 mV, zero code 4), so the codes at the offset extremes are not established by this run |
