@@ -57,22 +57,21 @@ let finish = overload + 40 * period
 * only while vdd is below it. All stay in the lists, so each figure shows what
 * those junctions carry.
 set model = msky130_fd_pr__pfet_01v8
-set model1 = msky130_fd_pr__pfet_01v8_lvt
-set model2 = msky130_fd_pr__pfet_01v8_lvt
+set lvtp = msky130_fd_pr__pfet_01v8_lvt
 set int1 = ( xinp xinn xzerop xzeron xfs4p xfs4n xcmp xcmn xsump xsumn )
 set int2 = ( xshare1p xshare2p xshare1n xshare2n xca1p xca2p xca1n xca2n xcb0p xcb0n )
 set elements = ( xcc1 xcc2 xcc3 )
 set ota = ( xmw2 xmw4 xmw6 xmw8 xmw10 xmw12 xmw14 xmw16 )
 save vdd vcm vcm#branch xcore.v1p xcore.v1n xcore.v2p xcore.v2n
 foreach gate $int1
-  save @m.xcore.xint1.{$gate}.xmp.{$model1}[ibd] @m.xcore.xint1.{$gate}.xmp.{$model1}[ibs]
+  save @m.xcore.xint1.{$gate}.xmp.{$lvtp}[ibd] @m.xcore.xint1.{$gate}.xmp.{$lvtp}[ibs]
 end
 foreach gate $int2
-  save @m.xcore.xint2.{$gate}.xmp.{$model2}[ibd] @m.xcore.xint2.{$gate}.xmp.{$model2}[ibs]
+  save @m.xcore.xint2.{$gate}.xmp.{$lvtp}[ibd] @m.xcore.xint2.{$gate}.xmp.{$lvtp}[ibs]
 end
 foreach element $elements
   foreach gate xc0p xc0n
-    save @m.xcore.xint2.{$element}.{$gate}.xmp.{$model2}[ibd] @m.xcore.xint2.{$element}.{$gate}.xmp.{$model2}[ibs]
+    save @m.xcore.xint2.{$element}.{$gate}.xmp.{$lvtp}[ibd] @m.xcore.xint2.{$element}.{$gate}.xmp.{$lvtp}[ibs]
   end
 end
 foreach stage xint1 xint2
@@ -89,14 +88,14 @@ let well_int2 = 0 * drawn
 let well_ota1 = 0 * drawn
 let well_ota2 = 0 * drawn
 foreach gate $int1
-  let well_int1 = well_int1 + 1e6 * (@m.xcore.xint1.{$gate}.xmp.{$model1}[ibd] + @m.xcore.xint1.{$gate}.xmp.{$model1}[ibs])
+  let well_int1 = well_int1 + 1e6 * (@m.xcore.xint1.{$gate}.xmp.{$lvtp}[ibd] + @m.xcore.xint1.{$gate}.xmp.{$lvtp}[ibs])
 end
 foreach gate $int2
-  let well_int2 = well_int2 + 1e6 * (@m.xcore.xint2.{$gate}.xmp.{$model2}[ibd] + @m.xcore.xint2.{$gate}.xmp.{$model2}[ibs])
+  let well_int2 = well_int2 + 1e6 * (@m.xcore.xint2.{$gate}.xmp.{$lvtp}[ibd] + @m.xcore.xint2.{$gate}.xmp.{$lvtp}[ibs])
 end
 foreach element $elements
   foreach gate xc0p xc0n
-    let well_int2 = well_int2 + 1e6 * (@m.xcore.xint2.{$element}.{$gate}.xmp.{$model2}[ibd] + @m.xcore.xint2.{$element}.{$gate}.xmp.{$model2}[ibs])
+    let well_int2 = well_int2 + 1e6 * (@m.xcore.xint2.{$element}.{$gate}.xmp.{$lvtp}[ibd] + @m.xcore.xint2.{$element}.{$gate}.xmp.{$lvtp}[ibs])
   end
 end
 foreach gate $ota
@@ -179,14 +178,14 @@ end
 
 * the gates behind the current
 foreach gate $int1
-  let gate_current = 1e6 * (@m.xcore.xint1.{$gate}.xmp.{$model1}[ibd] + @m.xcore.xint1.{$gate}.xmp.{$model1}[ibs])
+  let gate_current = 1e6 * (@m.xcore.xint1.{$gate}.xmp.{$lvtp}[ibd] + @m.xcore.xint1.{$gate}.xmp.{$lvtp}[ibs])
   let gate_peak = vecmax(gate_current)
   if gate_peak > 0.1
     echo "well_xint1_{$gate}_peak_ua = $&gate_peak"
   end
 end
 foreach gate $int2
-  let gate_current = 1e6 * (@m.xcore.xint2.{$gate}.xmp.{$model2}[ibd] + @m.xcore.xint2.{$gate}.xmp.{$model2}[ibs])
+  let gate_current = 1e6 * (@m.xcore.xint2.{$gate}.xmp.{$lvtp}[ibd] + @m.xcore.xint2.{$gate}.xmp.{$lvtp}[ibs])
   let gate_peak = vecmax(gate_current)
   if gate_peak > 0.1
     echo "well_xint2_{$gate}_peak_ua = $&gate_peak"
@@ -194,7 +193,7 @@ foreach gate $int2
 end
 foreach element $elements
   foreach gate xc0p xc0n
-    let gate_current = 1e6 * (@m.xcore.xint2.{$element}.{$gate}.xmp.{$model2}[ibd] + @m.xcore.xint2.{$element}.{$gate}.xmp.{$model2}[ibs])
+    let gate_current = 1e6 * (@m.xcore.xint2.{$element}.{$gate}.xmp.{$lvtp}[ibd] + @m.xcore.xint2.{$element}.{$gate}.xmp.{$lvtp}[ibs])
     let gate_peak = vecmax(gate_current)
     if gate_peak > 0.1
       echo "well_xint2_{$element}_{$gate}_peak_ua = $&gate_peak"

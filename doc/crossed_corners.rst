@@ -333,7 +333,7 @@ The gates whose wells carry more than 0.1 uA at their peak in either run are lis
      - below 0.1
      - 0.111
 
-Made by ``make vcm-well`` on revision 3a5ffc1 with uncommitted changes, from the logs in
+Made by ``make vcm-well`` on revision 318e2f9 with uncommitted changes, from the logs in
 ``build/vcm-well/spec/vcmwell/CORNER``.
 
 Comparator threshold mismatch
