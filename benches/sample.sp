@@ -62,7 +62,8 @@ ct3 t3 0 5f
 
 .control
 set num_threads=1
-option klu
+* Sparse 1.3, not KLU: with KLU this deck took 17 times the Newton iterations
+* in its first microsecond at ff_hot (note "Cost of the sample bench")
 save vdd clk y1 vrefp_src vrefn_src xcore.v1p xcore.v1n xcore.phi1 xcore.phi2 xcore.phi1d_fs4 xcore.phi1d_in
 tran 1n 28.5u 0 5n
 let vh = v(vdd)[length(v(vdd)) - 1] / 2
