@@ -109,8 +109,10 @@ test that covers it now, or the pending entry that will.
        doubled the time points of every whole-core clock with the logic.
      - serious
      - ``set xtrtol=7`` in every deck with the logic and ``option klu`` before the transient of
-       every whole-core deck, never with .noise. Both were shown to leave the deterministic
-       figures unmoved before they were adopted.
+       the whole-core decks idd, sine and testmode, never with .noise. Both were shown to leave
+       the deterministic figures unmoved before they were adopted. The sample bench solves with
+       Sparse 1.3, because KLU multiplied its Newton iterations after the block fixes were
+       merged.
      - doc/notes/sim-settings.rst; CI wall time and seconds a clock in the README
    * - 14
      - The ota bench biased the amplifiers from ideal sources scaled by the supply, and its loop

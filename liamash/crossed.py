@@ -49,6 +49,8 @@ VCM_RUNS = [("powerup", "power-up"), ("overload", "overload")]
 MISMATCH_ROWS = [("stage1_threshold_sigma", "stage-1", "tt_stage1_1_sample_"),
                  ("flash_threshold_sigma", "flash (taps 16 and 8)", "tt_sample_")]
 SAMPLES = 30
+GAIN_PREFIX = "tt_sample_"
+ZERO_PREFIX = "tt_tm_code_1_sample_"
 
 
 def read_toml(path):
@@ -288,8 +290,65 @@ def mismatch_section(runs, problems):
     )
 
 
+def codes_section(runs, problems):
+    exit_status(runs, problems)
+    rows = {row["name"]: row for row in read_toml(CONFIG).get("spec", [])}
+    folder = os.path.join(runs, "spec", "testmode")
+    table = []
+    zero = {}
+    gain = {}
+    for sample in range(1, SAMPLES + 1):
+        gain_figures = read_run(os.path.join(folder, f"{GAIN_PREFIX}{sample}"))
+        zero_figures = read_run(os.path.join(folder, f"{ZERO_PREFIX}{sample}"))
+        cells = [str(sample)]
+        for label, figures, key, row in (("gain code", gain_figures, "code", None),
+                                         ("gain error", gain_figures, "gain_error_pct",
+                                          rows["gain_code_mismatch"]),
+                                         ("zero code", zero_figures, "code", rows["zero_code_mismatch"])):
+            values = figures.get(key, [])
+            if len(values) != 1:
+                problems.append(f"sample {sample}: no single {label}")
+                cells.append("missing")
+                continue
+            if row is None:
+                cells.append(number(values[0]))
+            else:
+                cells.append(judge(row, values, f"sample {sample}", problems))
+        if cells[1] != "missing":
+            gain[sample] = gain_figures["code"][0]
+        if cells[3] != "missing":
+            zero[sample] = zero_figures["code"][0]
+        table.append(cells)
+
+    if zero:
+        low = min(zero, key=lambda sample: (zero[sample], sample))
+        high = max(zero, key=lambda sample: (zero[sample], -sample))
+        extremes = (f"The most negative zero code is {number(zero[low])}, at sample {low}, "
+                    f"whose gain code is {number(gain[low]) if low in gain else 'missing'}. The most "
+                    f"positive is {number(zero[high])}, at sample {high}, whose gain code is "
+                    f"{number(gain[high]) if high in gain else 'missing'}. Where several samples "
+                    "share an extreme, the first is named.")
+    else:
+        extremes = "No zero code was read, so the extremes are not known."
+
+    return section(
+        "Test codes at mismatch samples",
+        f"The testmode bench runs the whole core with its logic at {SAMPLES} fixed-seed mismatch "
+        "samples at ``tt``, once for the gain code (tm = 10, +FS/4 selected) and once for the zero "
+        "code (tm = 01, vcm selected). The zero code is the stage-1 offset as the whole core sees "
+        "it, in units of the 192 codes that +FS/4 gives, so its most negative and most positive "
+        "samples are the offset extremes of this deck. The same seed does not give the same offset "
+        "in the offset deck, as the zero codes of samples 1 to 7 showed, so the offset deck's "
+        "extremes are not used to name them. "
+        "The gain error is judged against +-4% and the zero code against +-8 codes.",
+        list_table(["Sample", "Gain code", "Gain error (%)", "Zero code"], table),
+        extremes,
+        f"Made by ``make code-extremes`` on {revision()}, from the logs in ``{folder}``.",
+    )
+
+
 SECTIONS = {"crossed": "Crossed corners", "vcm-well": "Current into vcm",
-            "mismatch": "Comparator threshold mismatch"}
+            "mismatch": "Comparator threshold mismatch", "codes": "Test codes at mismatch samples"}
 
 
 def read_sections(path):
@@ -322,6 +381,8 @@ def main(argv=None):
         text = crossed_section(args.runs, args.corners.split(","), problems)
     elif args.part == "vcm-well":
         text = vcm_section(args.runs, problems)
+    elif args.part == "codes":
+        text = codes_section(args.runs, problems)
     else:
         text = mismatch_section(args.runs, problems)
 

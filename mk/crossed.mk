@@ -28,11 +28,11 @@ comparator-mismatch: netlists layout
 		status=$$?; mkdir -p build/comparator-mismatch; echo $$status > build/comparator-mismatch/exit_status
 	$(PYTHON) -m liamash.crossed mismatch --runs build/comparator-mismatch
 
-# Both test codes at the first CODE_SAMPLES mismatch samples at tt. The zero code of each sample
-# is its stage-1 offset as the whole core sees it. A sample outside a row's bound makes signoff
-# exit 1, so the code lines decide.
-CODE_SAMPLES ?= 7
-
+# Both test codes at the 30 mismatch samples at tt. The zero code of each sample is its stage-1
+# offset as the whole core sees it, so its extremes name the offset extremes of this deck, and the
+# table gives the gain code of each sample. A sample outside a row's bound makes signoff exit 1,
+# and the table script then fails the target.
 code-extremes: netlists layout logic-vvp
-	-signoff sim $(CROSSED_CONFIG) testmode --samples $(CODE_SAMPLES) -j $(CROSSED_JOBS) --out build/code-extremes
-	@grep -H '^code = ' build/code-extremes/spec/testmode/*/post.log || { echo "code-extremes: no code was read"; exit 1; }
+	@signoff sim $(CROSSED_CONFIG) testmode --samples 30 -j $(CROSSED_JOBS) --out build/code-extremes; \
+		status=$$?; mkdir -p build/code-extremes; echo $$status > build/code-extremes/exit_status
+	$(PYTHON) -m liamash.crossed codes --runs build/code-extremes

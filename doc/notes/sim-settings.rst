@@ -138,8 +138,11 @@ removes the extra points.
 Adoption
 --------
 
-Both lines are now in the whole-core decks: ``option klu`` in idd, sample, sine and testmode, and
-``set xtrtol=7`` in sine and testmode, which hold the logic. The function rows read the SNDR of a
+Both lines are now in the whole-core decks: ``option klu`` in idd, sine and testmode, and
+``set xtrtol=7`` in sine and testmode, which hold the logic. The sample bench had ``option klu``
+too, until the merged block fixes of the stage-1 gates, the stage-2 gates and the amplifier made
+KLU take 17 times the Newton iterations of Sparse 1.3 in its first microsecond at ff_hot; it now
+solves with Sparse 1.3 (see "Cost of the sample bench"). The function rows read the SNDR of a
 single 1024-clock record, so their figures carry the scatter shown above, several dB at tt where
 quantization noise dominates, and less at ss_cold where the third harmonic dominates (see
 "Third harmonic at ss_cold").

@@ -93,6 +93,8 @@ SIGNOFF PASS.
 
 With `set xtrtol=7` in the decks with the logic and `option klu` in the whole-core transients, a
 whole-core clock costs about the same with the logic as without it (doc/notes/sim-settings.rst).
+The sample bench is the exception: with KLU it took 17 times the Newton iterations of Sparse 1.3
+at ff_hot, so it solves with Sparse (doc/notes/sample-bench-cost.rst).
 The last whole `bash .ci/run`, on a clean clone of revision affcddb with an empty HOME, took
 4122 s (69 min) and failed: the sample bench at ff_hot was stopped by its 60-minute time-out, after
 which signoff/liamash_int1.toml did not run. For its first 38 minutes nothing else ran on the
