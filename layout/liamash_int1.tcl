@@ -235,11 +235,15 @@ lassign [tg_rows {
 }] sample_n sample_p
 
 # summing-node and bottom-plate reset gates
+# The summing gates stand outside, so that the two bottom-plate tracks lie
+# side by side between the summing-node tracks and neither meets the vcm
+# track. With the bottom plates outside, botn met the vcm track and the
+# extraction read twice the offset.
 lassign [tg_rows {
+    sumn  botp  phi2        phi2b       vrefp 2 lvt
     botp  vcm   phi1        phi1b       vrefp 2 lvt
-    botp  sumn  phi2        phi2b       vrefp 2 lvt
-    sump  botn  phi2        phi2b       vrefp 2 lvt
     vcm   botn  phi1        phi1b       vrefp 2 lvt
+    botn  sump  phi2        phi2b       vrefp 2 lvt
 }] sum_n sum_p
 
 # dac driver
