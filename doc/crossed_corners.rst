@@ -72,11 +72,11 @@ bound is marked fail, and one that is absent from its log is marked missing.
    * - ota_dc_gain
      - ``ota.dc_gain_db``
      - >= 56 dB
-     - 64.8
+     - 64.9
      - 70.4
-     - 59.8
+     - 60
      - 70.3
-     - 66.9
+     - 66
      - 68.1
    * - ota_phase_margin
      - ``ota.phase_margin_deg``
@@ -99,12 +99,12 @@ bound is marked fail, and one that is absent from its log is marked missing.
    * - settling_error
      - ``settle.error_pct``
      - <= 0.1 %
-     - 0.0133
+     - 0.0102
+     - 0.0237
+     - 0.0464
+     - 0.0124
+     - 0.00962
      - 0.0194
-     - 0.0484
-     - 0.0085
-     - 0.00534
-     - 0.0114
    * - bias_startup
      - ``bias.startup_us``
      - <= 10 us
@@ -135,95 +135,95 @@ bound is marked fail, and one that is absent from its log is marked missing.
    * - sample_input_error
      - ``sample.input_error_pct``
      - <= 0.5 % FS
-     - missing
-     - 0.271
-     - missing
-     - missing
-     - 0.241
-     - 0.326
+     - 0.178
+     - 0.183
+     - 0.265
+     - 0.317
+     - 0.177
+     - 0.24
    * - gated_phase_lag
      - ``sample.gated_lag_ns``
      - >= 0.5 ns
-     - missing
+     - 1.87
      - 1.03
-     - missing
-     - missing
-     - 1.79
-     - 0.918
+     - 1.39
+     - 0.769
+     - 1.78
+     - 0.919
    * - gated_phase_gap
      - ``sample.gated_gap_ns``
      - >= 0.5 ns
-     - missing
+     - 2.03
      - 1.16
-     - missing
-     - missing
+     - 1.49
+     - 0.974
      - 1.89
-     - 1.08
+     - 1.1
    * - fs4_error
      - ``sample.fs4_error_pct``
      - not judged
-     - missing
-     - -0.0526
-     - missing
-     - missing
-     - 0.0246
-     - -0.0315
+     - -0.178
+     - -0.156
+     - -0.00975
+     - -0.0012
+     - -0.0852
+     - -0.132
    * - pin_p0125_error
      - ``sample.pin_p0125_error_pct``
      - not judged
-     - missing
-     - 0.271
-     - missing
-     - missing
-     - -0.0457
-     - 0.326
+     - -0.0967
+     - 0.183
+     - 0.216
+     - -0.0898
+     - -0.165
+     - -0.043
    * - pin_n0125_error
      - ``sample.pin_n0125_error_pct``
      - not judged
-     - missing
-     - -0.0615
-     - missing
-     - missing
-     - 0.241
-     - 0.163
+     - 0.124
+     - -0.162
+     - 0.169
+     - 0.188
+     - 0.142
+     - 0.173
    * - pin_p0375_error
      - ``sample.pin_p0375_error_pct``
      - not judged
-     - missing
-     - 0.232
-     - missing
-     - missing
-     - 0.0801
-     - 0.124
+     - 0.0272
+     - 0.147
+     - -0.0561
+     - 0.129
+     - 0.177
+     - 0.12
    * - pin_n0375_error
      - ``sample.pin_n0375_error_pct``
      - not judged
-     - missing
-     - -0.0263
-     - missing
-     - missing
-     - 0.227
-     - -0.0505
+     - 0.00191
+     - -0.12
+     - -0.161
+     - -0.0338
+     - 0.127
+     - 0.112
    * - pin_p0625_error
      - ``sample.pin_p0625_error_pct``
      - not judged
-     - missing
-     - 0.251
-     - missing
-     - missing
-     - 0.192
-     - 0.288
+     - 0.114
+     - 0.157
+     - 0.265
+     - 0.279
+     - 0.0823
+     - 0.24
    * - pin_n0625_error
      - ``sample.pin_n0625_error_pct``
      - not judged
-     - missing
-     - 0.0613
-     - missing
-     - missing
-     - 0.103
-     - -0.00943
+     - -0.177
+     - -0.0255
+     - -0.191
+     - -0.317
+     - -0.00196
+     - -0.0518
 
-Made by ``make crossed`` on revision 7b81388, from the logs in
+Made by ``make crossed`` on revision bd1073d, from the logs in
 ``build/crossed/BENCH/spec/BENCH/CORNER``.
 
 Current into vcm
@@ -371,3 +371,8 @@ Thresholds are in mV, and sigma is the one that signoff judges.
 
 Made by ``make comparator-mismatch`` on revision 39d69ed with uncommitted changes, from the logs in
 ``build/comparator-mismatch/spec/threshold``.
+
+Test codes at mismatch samples
+------------------------------
+
+Not run yet.
