@@ -32,30 +32,29 @@ Y = z^-1 Y1 + (1 - z^-1) Y2, which cancels the stage-1 error and leaves the flas
 
 ## Results
 
-Every figure below comes from the CI run of revision affcddb (`make test`, which runs
-`signoff run signoff/liamash.toml`), unless the row names another run. That run failed: the sample
-bench at ff_hot ran past its 60-minute time-out, so the three sample rows have no figure there and
-now stand in signoff/pending (doc/notes/sample-bench-cost.rst). Every other row of the
-configuration was met or is pending as before. In every bench that holds it, liamash_int1 is
-simulated from its extraction (capacitance only). The other blocks are schematic netlists with
-junction areas and estimated wire loads, so signoff prints "met on the schematic". The corners are
-tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 85 C, passives low).
+Every figure below comes from the CI run of revision e914a42 (`make test`, which runs
+`signoff run signoff/liamash.toml`), unless the row names another run. That run ended green, with
+SIGNOFF OPEN for liamash (only the rows of the model and the logic, not built yet, are open) and
+SIGNOFF PASS for liamash_int1. In every bench that holds it, liamash_int1 is simulated from its
+extraction (capacitance only). The other blocks are schematic netlists with junction areas and
+estimated wire loads, so signoff prints "met on the schematic". The corners are tt (1.8 V, 27 C),
+ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 85 C, passives low).
 
 | row or figure | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| stage-1 OTA DC gain (ota_dc_gain) | >= 56 dB | 69.7 | 68.6 | 68.0 | extracted int1 |
-| the same at ff_hot with 1.62 V (ota_dc_gain_ff_low_supply, project row) | >= 56 dB | | | 59.8 | extracted int1 |
-| stage-1 settling error, largest step (settling_error) | <= 0.1% | 0.0030 | 0.0137 | 0.0035 | extracted int1 |
+| stage-1 OTA DC gain (ota_dc_gain) | >= 56 dB | 69.8 | 66.9 | 68.0 | extracted int1 |
+| the same at ff_hot with 1.62 V (ota_dc_gain_ff_low_supply, project row) | >= 56 dB | | | 60.0 | extracted int1 |
+| stage-1 settling error, largest step (settling_error) | <= 0.1% | 0.0086 | 0.0313 | 0.0029 | extracted int1 |
 | differential phase margin, worst of OTA1 and OTA2 (ota_phase_margin) | >= 60 deg | 69.6 | 68.7 | 70.4 | schematic loop copies |
 | common-mode phase margin (cmfb_phase_margin) | >= 45 deg | 81.8 | 78.7 | 83.1 | schematic loop copies |
-| SNDR, whole core with logic, -3 dBFS, 5 cycles in 1024 clocks (function_typical, function) | >= 58 dB | 66.9 | 68.1 | 71.3 | extracted int1 |
-| in-band HD3 of the same record | | -68.8 dBc | -71.2 dBc | -73.1 dBc | extracted int1 |
-| gain-check code, error against 192 (gain_check) | +-4% | 192, 0% | 190, -1.04% | 192, 0% | extracted int1 |
+| SNDR, whole core with logic, -3 dBFS, 5 cycles in 1024 clocks (function_typical, function) | >= 58 dB | 71.1 | 71.3 | 68.9 | extracted int1 |
+| in-band HD3 of the same record | | -72.5 dBc | -73.7 dBc | -71.0 dBc | extracted int1 |
+| gain-check code, error against 192 (gain_check) | +-4% | 192, 0% | 190, -1.04% | 190, -1.04% | extracted int1 |
 | supply current, reference excluded (supply_current) | <= 280 uA | 264.7 | | | extracted int1 |
 | reference current from vrefp, into vrefn | | 8.3, 8.5 uA | | | extracted int1 |
-| stage-1 input offset, 30 fixed-seed samples (offset) | +-5 mV | -0.43 to +3.37 mV | | | extracted int1 |
-| sampled input error, worst of +FS/4 and six pin levels (sample_input_error, project row) | <= 0.5% FS | 0.31 | 0.19 | no figure, time-out, pending | extracted int1 |
-| gated sampling phase after phi1, and its gap to phi2 (project rows, ns) | >= 0.5 ns | 1.25, 1.37 | 1.79, 1.89 | no figure, pending | extracted int1 |
+| stage-1 input offset, 30 fixed-seed samples (offset) | +-5 mV | -0.76 to +2.76 mV | | | extracted int1 |
+| sampled input error, worst of +FS/4 and six pin levels (sample_input_error, project row) | <= 0.5% FS | 0.20 | 0.21 | 0.34 | extracted int1 |
+| gated sampling phase after phi1, and its gap to phi2 (project rows, ns) | >= 0.5 ns | 1.26, 1.34 | 1.77, 1.89 | 0.92, 1.07 | extracted int1 |
 | bias start-up (bias_startup) | <= 10 us | 0 | 0.04 | 0 | schematic |
 | comparator decision at 1 mV (decision_time, stretch) | <= 5 ns | 1.47 | 2.36 | 1.21 | schematic |
 | zero code, tm = 01 (`make zero-code`, revision 3a5ffc1) | | 2 | | | extracted int1 |
@@ -63,28 +62,28 @@ tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 85 
 | logic rows (logic_bench, logic_reset, flow_violations, flow_slack) | | not built | | | pending |
 
 The tester's gain from the two codes at tt is (192 - 2) / 192 = 0.990. The offset carries about
-1.3 mV of systematic offset of the extraction, from unequal wiring on the two bottom plates
-(doc/notes/int1-layout-offset.rst).
+0.6 mV of systematic offset of the extraction at tt (1.0 mV at ff_hot), from unequal wiring on the
+two bottom plates (doc/notes/int1-layout-offset.rst).
 
 ### Drawn integrator
 
 liamash_int1 is drawn by layout/liamash_int1.tcl with the kit's device generators in Magic
 (`make layout`, doc/liamash_int1_layout.png). Cs1 and Ci1 of both sides form a 5 x 2 common
 centroid MIM array in a ring of dummies, the input pair is a common-centroid quad with dummies,
-and the folding sources and sinks are interdigitated. `signoff run signoff/liamash_int1.toml`
-gives zero DRC errors in KLayout and Magic, an LVS match (99 devices, 25 ports) and 3249 fF of
-extracted wiring. Its area is 90,608 um2. In that configuration the drawn
-integrator is the only cell. The settle bench takes the rest of the stage-1 loop (bias, clock
-generator, comparators and stage 2) from their schematic netlists, which signoff reports as
-devices in no layout, and judges the settling row on the extraction at every corner. Its last run,
-on the files of revision affcddb and outside CI, because the CI run stopped before it, ended in
-SIGNOFF PASS.
+and the folding sources and sinks are interdigitated. The summing-node gates stand outside the
+bottom-plate gates, so that neither bottom-plate track runs beside vcm
+(doc/notes/int1-layout-offset.rst). `signoff run signoff/liamash_int1.toml` gives zero DRC
+errors in KLayout and Magic, an LVS match (99 devices, 25 ports) and 3244 fF of extracted wiring.
+Its area is 90,608 um2. In that configuration the drawn integrator is the only cell. The settle
+bench takes the rest of the stage-1 loop (bias, clock generator, comparators and stage 2) from
+their schematic netlists, which signoff reports as devices in no layout, and judges the settling
+row on the extraction at every corner.
 
 ### Runs outside CI
 
 | run | result |
 |---|---|
-| `make crossed`, six crossed corners (runs on revision 3a5ffc1, table written on 7b81388, same circuits) | every figure read meets its bound; the lowest DC gain is 59.8 dB at ff, 85 C, 1.62 V. The sample bench gave 0.27, 0.24 and 0.33% FS at ss_m40c_1v98, ss_m40c_1v62_rc_low (a rerun with the 60-minute time-out, 53 min) and ff_85c_1v98_rc_high. At ss_85c_1v62, ff_85c_1v62 and ff_m40c_1v98 it finished neither within the 30-minute time-out of the first run nor within the 60 minutes of the rerun (doc/notes/sample-bench-cost.rst); doc/crossed_corners.rst |
+| `make crossed`, six crossed corners (revision bd1073d) | every figure meets its bound. The lowest DC gain is 60.0 dB at ff, 85 C, 1.62 V, the largest settling error 0.046% at the same corner, and the sampled input error 0.18 to 0.32% FS (0.32 at ff, -40 C, 1.98 V); doc/crossed_corners.rst |
 | `make vcm-well`, liamash_int1 as its schematic because the deck reads device currents (revision 3a5ffc1) | no mid-rail well carries more than 0.18 uA at its peak at ss_cold or ff_hot; in overload the mean current into vcm is 1.15 uA (ss_cold) and 0.05 uA (ff_hot). While the supply ramps, the gates conduct from vrefp into vcm with up to 368 uA in one clock |
 | `make comparator-mismatch`, 30 samples at tt | stage-1 threshold sigma 1.74 mV, flash 1.89 mV (plan: 3 mV) |
 | `make code-extremes`, both codes at mismatch samples 1 to 7 at tt (revision 3a5ffc1) | gain codes 188 to 194 (-2.1% to +1.0%), zero codes -2 to 4, tester's gain 0.979 to 1.010. The same seeds give +0.31 to +3.30 mV in the offset deck, whose extremes are now samples 21 (-0.43 mV) and 30 (+3.37 mV), and the zero codes do not follow those offsets one for one (sample 5: 0.64 mV, zero code 4), so the codes at the offset extremes are not established by this run |
@@ -95,16 +94,14 @@ With `set xtrtol=7` in the decks with the logic and `option klu` in the whole-co
 whole-core clock costs about the same with the logic as without it (doc/notes/sim-settings.rst).
 The sample bench is the exception: with KLU it took 17 times the Newton iterations of Sparse 1.3
 at ff_hot, so it solves with Sparse (doc/notes/sample-bench-cost.rst).
-The last whole `bash .ci/run`, on a clean clone of revision affcddb with an empty HOME, took
-4122 s (69 min) and failed: the sample bench at ff_hot was stopped by its 60-minute time-out, after
-which signoff/liamash_int1.toml did not run. For its first 38 minutes nothing else ran on the
-8-core machine. From then on, with only four of its runs left, four crossed-corner runs of the
-sample bench shared the machine, each on a core of its own. With up to eight runs sharing the
-cores, the 1050-clock sine records with the logic took 31 to 35 minutes each (about 1.8 to 2.0 s a
-clock), the 320-clock testmode record 8.3 minutes at tt, and the sample bench 12.5 minutes at
-ss_cold, 21.5 at tt and more than 60 at ff_hot. The last green run, on a clean clone of f3e3f89,
-took 2881 s (48 min). Both are over the specification's 30-minute aim, so ci_job_time stays in
-signoff/pending.
+The last whole `bash .ci/run`, on a clean clone of revision e914a42 with an empty HOME, took
+4004 s (67 min) and passed. Nothing else ran on the 8-core machine for its first 50 minutes. In
+its last 17 minutes, while the three sine records and then the drawn integrator's configuration
+ran, two single-thread runs outside CI shared the machine. With up to eight runs sharing the cores, the 1050-clock sine
+records with the logic took 48 to 51 minutes each (2.7 to 2.9 s a clock), the 320-clock testmode
+records 14 to 15 minutes (2.6 to 2.8 s a clock) and the sample bench 14 to 15 minutes at each
+corner. The longest job, the sine record at ss_cold, took 51 minutes. The run is over the
+specification's 30-minute aim, so ci_job_time stays in signoff/pending.
 
 ## Blocks
 
@@ -160,7 +157,7 @@ targets run outside CI, and their results are recorded in the files named:
 | `make vcm-well` | power-up and overload of the whole core at ss_cold and ff_hot, current into vcm | doc/crossed_corners.rst |
 | `make comparator-mismatch` | 30 fixed-seed samples of the stage-1 and flash thresholds at tt | doc/crossed_corners.rst |
 | `make zero-code` | the testmode record with tm = 01, whose code is ideally 0 | this file |
-| `make code-extremes` | both test codes at the first seven mismatch samples at tt | this file |
+| `make code-extremes` | both test codes at the 30 mismatch samples at tt, and the samples of most negative and most positive zero code | doc/crossed_corners.rst |
 
 ## Tools
 
