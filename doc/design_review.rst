@@ -28,8 +28,9 @@ test that covers it now, or the pending entry that will.
      - serious
      - Every StrongARM node is reset, hysteresis <= 5 mV and flash offset sigma <= 3 mV. The tester's
        gain is the difference of the two codes.
-     - gain_check row at every corner; comparator bench prints hysteresis and offset; the mismatch
-       run of both codes is pending (make target not built yet)
+     - gain_check row at every corner; comparator bench prints hysteresis and offset; ``make
+       code-extremes`` runs both codes at the 30 mismatch samples (not yet run on the present
+       layout, see the README)
    * - 3
      - About 1.3 s of CPU a whole-core clock puts CI over 30 minutes on 8 cores.
      - serious

@@ -57,11 +57,11 @@ ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 85 C, passives low).
 | gated sampling phase after phi1, and its gap to phi2 (project rows, ns) | >= 0.5 ns | 1.26, 1.34 | 1.77, 1.89 | 0.92, 1.07 | extracted int1 |
 | bias start-up (bias_startup) | <= 10 us | 0 | 0.04 | 0 | schematic |
 | comparator decision at 1 mV (decision_time, stretch) | <= 5 ns | 1.47 | 2.36 | 1.21 | schematic |
-| zero code, tm = 01 (`make zero-code`, revision 3a5ffc1) | | 2 | | | extracted int1 |
+| zero code, tm = 01 (`make zero-code`, revision c1f0e83) | | 0 | | | extracted int1 |
 | model rows (sndr, dynamic_range, model_agreement) | | not built | | | pending |
 | logic rows (logic_bench, logic_reset, flow_violations, flow_slack) | | not built | | | pending |
 
-The tester's gain from the two codes at tt is (192 - 2) / 192 = 0.990. The offset carries about
+The tester's gain from the two codes at tt is (192 - 0) / 192 = 1.000. The offset carries about
 0.6 mV of systematic offset of the extraction at tt (1.0 mV at ff_hot), from unequal wiring on the
 two bottom plates (doc/notes/int1-layout-offset.rst).
 
@@ -86,7 +86,7 @@ row on the extraction at every corner.
 | `make crossed`, six crossed corners (revision bd1073d) | every figure meets its bound. The lowest DC gain is 60.0 dB at ff, 85 C, 1.62 V, the largest settling error 0.046% at the same corner, and the sampled input error 0.18 to 0.32% FS (0.32 at ff, -40 C, 1.98 V); doc/crossed_corners.rst |
 | `make vcm-well`, liamash_int1 as its schematic because the deck reads device currents (revision 3a5ffc1) | no mid-rail well carries more than 0.18 uA at its peak at ss_cold or ff_hot; in overload the mean current into vcm is 1.15 uA (ss_cold) and 0.05 uA (ff_hot). While the supply ramps, the gates conduct from vrefp into vcm with up to 368 uA in one clock |
 | `make comparator-mismatch`, 30 samples at tt | stage-1 threshold sigma 1.74 mV, flash 1.89 mV (plan: 3 mV) |
-| `make code-extremes`, both codes at mismatch samples 1 to 7 at tt (revision 3a5ffc1) | gain codes 188 to 194 (-2.1% to +1.0%), zero codes -2 to 4, tester's gain 0.979 to 1.010. The same seeds give +0.31 to +3.30 mV in the offset deck, whose extremes are now samples 21 (-0.43 mV) and 30 (+3.37 mV), and the zero codes do not follow those offsets one for one (sample 5: 0.64 mV, zero code 4), so the codes at the offset extremes are not established by this run |
+| `make code-extremes`, both codes at mismatch samples 1 to 7 at tt (revision 3a5ffc1, before the summing gates of the drawn integrator moved outside) | gain codes 188 to 194 (-2.1% to +1.0%), zero codes -2 to 4, tester's gain 0.979 to 1.010. The same seeds gave +0.31 to +3.30 mV in the offset deck, and the zero codes did not follow those offsets one for one (sample 5: 0.64 mV, zero code 4). The target now runs both codes at all 30 samples and names the zero-code extremes, but that run has not been made on the present layout: it was stopped twice, once 12 and once 8 of its 60 runs had started, to leave the machine to CI |
 
 ### CPU and CI time
 
