@@ -32,7 +32,7 @@ Y = z^-1 Y1 + (1 - z^-1) Y2, which cancels the stage-1 error and leaves the flas
 
 ## Results
 
-Every figure below comes from the CI run of revision e914a42 (`make test`, which runs
+Every figure below comes from the CI run of revision c1f0e83 (`make test`, which runs
 `signoff run signoff/liamash.toml`), unless the row names another run. That run ended green, with
 SIGNOFF OPEN for liamash (only the rows of the model and the logic, not built yet, are open) and
 SIGNOFF PASS for liamash_int1. In every bench that holds it, liamash_int1 is simulated from its
@@ -54,6 +54,7 @@ ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 85 C, passives low).
 | reference current from vrefp, into vrefn | | 8.3, 8.5 uA | | | extracted int1 |
 | stage-1 input offset, 30 fixed-seed samples (offset) | +-5 mV | -0.76 to +2.76 mV | | | extracted int1 |
 | sampled input error, worst of +FS/4 and six pin levels (sample_input_error, project row) | <= 0.5% FS | 0.20 | 0.21 | 0.34 | extracted int1 |
+| the same at ff_hot with -40 C (sample_input_error_ff_cold, project row) | <= 0.5% FS | | | 0.32 | extracted int1 |
 | gated sampling phase after phi1, and its gap to phi2 (project rows, ns) | >= 0.5 ns | 1.26, 1.34 | 1.77, 1.89 | 0.92, 1.07 | extracted int1 |
 | bias start-up (bias_startup) | <= 10 us | 0 | 0.04 | 0 | schematic |
 | comparator decision at 1 mV (decision_time, stretch) | <= 5 ns | 1.47 | 2.36 | 1.21 | schematic |
@@ -94,14 +95,15 @@ With `set xtrtol=7` in the decks with the logic and `option klu` in the whole-co
 whole-core clock costs about the same with the logic as without it (doc/notes/sim-settings.rst).
 The sample bench is the exception: with KLU it took 17 times the Newton iterations of Sparse 1.3
 at ff_hot, so it solves with Sparse (doc/notes/sample-bench-cost.rst).
-The last whole `bash .ci/run`, on a clean clone of revision e914a42 with an empty HOME, took
-4004 s (67 min) and passed. Nothing else ran on the 8-core machine for its first 50 minutes. In
-its last 17 minutes, while the three sine records and then the drawn integrator's configuration
-ran, two single-thread runs outside CI shared the machine. With up to eight runs sharing the cores, the 1050-clock sine
-records with the logic took 48 to 51 minutes each (2.7 to 2.9 s a clock), the 320-clock testmode
-records 14 to 15 minutes (2.6 to 2.8 s a clock) and the sample bench 14 to 15 minutes at each
-corner. The longest job, the sine record at ss_cold, took 51 minutes. The run is over the
-specification's 30-minute aim, so ci_job_time stays in signoff/pending.
+The last whole `bash .ci/run`, on a clean clone of revision c1f0e83 with an empty HOME, took
+3866 s (64 min) and passed. In its first 16 minutes one testmode record outside CI (`make
+zero-code`) shared the 8-core machine, and nothing else ran beside it after that. With up to
+eight runs sharing the cores, the 1050-clock sine records with the logic took 43 to 46 minutes
+each (2.4 to 2.6 s a clock), the 320-clock testmode records 18 to 20 minutes (3.4 to 3.7 s a
+clock) and the sample bench 14 to 17 minutes at each corner. The longest job, the sine record at
+ss_cold, took 46 minutes. The run before it, on e914a42 without the row
+sample_input_error_ff_cold, took 4004 s with the same figures. Both are over the specification's
+30-minute aim, so ci_job_time stays in signoff/pending.
 
 ## Blocks
 
