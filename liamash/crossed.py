@@ -297,28 +297,30 @@ def codes_section(runs, problems):
     table = []
     zero = {}
     gain = {}
+    def single(figures, key, label, sample):
+        values = figures.get(key, [])
+        if len(values) != 1:
+            problems.append(f"sample {sample}: no single {label}")
+            return None
+        return values[0]
+
     for sample in range(1, SAMPLES + 1):
         gain_figures = read_run(os.path.join(folder, f"{GAIN_PREFIX}{sample}"))
         zero_figures = read_run(os.path.join(folder, f"{ZERO_PREFIX}{sample}"))
-        cells = [str(sample)]
-        for label, figures, key, row in (("gain code", gain_figures, "code", None),
-                                         ("gain error", gain_figures, "gain_error_pct",
-                                          rows["gain_code_mismatch"]),
-                                         ("zero code", zero_figures, "code", rows["zero_code_mismatch"])):
-            values = figures.get(key, [])
-            if len(values) != 1:
-                problems.append(f"sample {sample}: no single {label}")
-                cells.append("missing")
-                continue
-            if row is None:
-                cells.append(number(values[0]))
-            else:
-                cells.append(judge(row, values, f"sample {sample}", problems))
-        if cells[1] != "missing":
-            gain[sample] = gain_figures["code"][0]
-        if cells[3] != "missing":
-            zero[sample] = zero_figures["code"][0]
-        table.append(cells)
+        gain_code = single(gain_figures, "code", "gain code", sample)
+        gain_error = single(gain_figures, "gain_error_pct", "gain error", sample)
+        zero_code = single(zero_figures, "code", "zero code", sample)
+        if gain_code is not None:
+            gain[sample] = gain_code
+        if zero_code is not None:
+            zero[sample] = zero_code
+        where = f"sample {sample}"
+        table.append([
+            str(sample),
+            "missing" if gain_code is None else number(gain_code),
+            "missing" if gain_error is None else judge(rows["gain_code_mismatch"], [gain_error], where, problems),
+            "missing" if zero_code is None else judge(rows["zero_code_mismatch"], [zero_code], where, problems),
+        ])
 
     if zero:
         low = min(zero, key=lambda sample: (zero[sample], sample))
