@@ -1,4 +1,4 @@
-liamash sine: whole core with its logic, -3 dBFS tone, 5 cycles in 1024 clocks
+liamash sine: whole core with its logic, a tone at level_dbfs (-3 dBFS), 5 cycles in 1024 clocks
 .include "$ROOT/spice/liamash_core.spice"
 .include "$ROOT/spice/liamash_logic_io.spice"
 .model liamash_logic_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/liamash_logic.vvp"] delay=400p
@@ -7,7 +7,9 @@ liamash sine: whole core with its logic, -3 dBFS tone, 5 cycles in 1024 clocks
 * 5 cycles in 1024 clocks put the tone at 39.1 kHz, so HD2 and HD3 fall in band
 .param period=125n
 .param fin={5 / (1024 * period)}
-.param amplitude={0.5 * 0.6 * 10 ** (-3 / 20)}
+.param level_dbfs=-3
+.param level={level_dbfs}
+.param amplitude={0.5 * 0.6 * 10 ** (level / 20)}
 
 * supplies, the logic's apart
 vdd vdd 0 pwl(0 0 1u {vdd})
