@@ -49,6 +49,7 @@ VCM_RUNS = [("powerup", "power-up"), ("overload", "overload")]
 MISMATCH_ROWS = [("stage1_threshold_sigma", "stage-1", "tt_stage1_1_sample_"),
                  ("flash_threshold_sigma", "flash (taps 16 and 8)", "tt_sample_")]
 SAMPLES = 30
+IDEAL_GAIN_CODE = 192
 GAIN_PREFIX = "tt_sample_"
 ZERO_PREFIX = "tt_tm_code_1_sample_"
 
@@ -290,62 +291,73 @@ def mismatch_section(runs, problems):
     )
 
 
-def codes_section(runs, problems):
-    exit_status(runs, problems)
-    rows = {row["name"]: row for row in read_toml(CONFIG).get("spec", [])}
-    folder = os.path.join(runs, "spec", "testmode")
-    table = []
-    zero = {}
-    gain = {}
-    def single(figures, key, label, sample):
-        values = figures.get(key, [])
-        if len(values) != 1:
-            problems.append(f"sample {sample}: no single {label}")
-            return None
-        return values[0]
+def single(figures, key, label, sample, problems):
+    values = figures.get(key, [])
+    if len(values) != 1:
+        problems.append(f"sample {sample}: no single {label}")
+        return None
+    return values[0]
 
-    for sample in range(1, SAMPLES + 1):
-        gain_figures = read_run(os.path.join(folder, f"{GAIN_PREFIX}{sample}"))
-        zero_figures = read_run(os.path.join(folder, f"{ZERO_PREFIX}{sample}"))
-        gain_code = single(gain_figures, "code", "gain code", sample)
-        gain_error = single(gain_figures, "gain_error_pct", "gain error", sample)
-        zero_code = single(zero_figures, "code", "zero code", sample)
-        if gain_code is not None:
-            gain[sample] = gain_code
-        if zero_code is not None:
-            zero[sample] = zero_code
+
+def codes_section(runs, samples, problems):
+    rows = {row["name"]: row for row in read_toml(CONFIG).get("spec", [])}
+    offset_folder = os.path.join(runs, "offset")
+    testmode_folder = os.path.join(runs, "testmode")
+    exit_status(offset_folder, problems)
+    exit_status(testmode_folder, problems)
+    table = []
+    offsets = {}
+    codes = {}
+    for sample in range(1, samples + 1):
+        offset_figures = read_run(os.path.join(offset_folder, "spec", "offset", f"{GAIN_PREFIX}{sample}"))
+        gain_figures = read_run(os.path.join(testmode_folder, "spec", "testmode", f"{GAIN_PREFIX}{sample}"))
+        zero_figures = read_run(os.path.join(testmode_folder, "spec", "testmode", f"{ZERO_PREFIX}{sample}"))
+        offset = single(offset_figures, "offset_mv", "offset", sample, problems)
+        gain_code = single(gain_figures, "code", "gain code", sample, problems)
+        gain_error = single(gain_figures, "gain_error_pct", "gain error", sample, problems)
+        zero_code = single(zero_figures, "code", "zero code", sample, problems)
+        if offset is not None:
+            offsets[sample] = offset
+        if gain_code is not None and zero_code is not None:
+            codes[sample] = (gain_code, zero_code)
         where = f"sample {sample}"
         table.append([
             str(sample),
+            "missing" if offset is None else f"{offset:.2f}",
             "missing" if gain_code is None else number(gain_code),
             "missing" if gain_error is None else judge(rows["gain_code_mismatch"], [gain_error], where, problems),
             "missing" if zero_code is None else judge(rows["zero_code_mismatch"], [zero_code], where, problems),
+            "missing" if sample not in codes else f"{(codes[sample][0] - codes[sample][1]) / IDEAL_GAIN_CODE:.3f}",
         ])
 
-    if zero:
-        low = min(zero, key=lambda sample: (zero[sample], sample))
-        high = max(zero, key=lambda sample: (zero[sample], -sample))
-        extremes = (f"The most negative zero code is {number(zero[low])}, at sample {low}, "
-                    f"whose gain code is {number(gain[low]) if low in gain else 'missing'}. The most "
-                    f"positive is {number(zero[high])}, at sample {high}, whose gain code is "
-                    f"{number(gain[high]) if high in gain else 'missing'}. Where several samples "
-                    "share an extreme, the first is named.")
+    def extreme(sample, words):
+        if sample not in codes:
+            return f"The {words} offset is {offsets[sample]:.2f} mV, at sample {sample}, whose codes are missing."
+        gain_code, zero_code = codes[sample]
+        return (f"The {words} offset is {offsets[sample]:.2f} mV, at sample {sample}, with a gain code of "
+                f"{number(gain_code)}, a zero code of {number(zero_code)} and a tester's gain of "
+                f"{(gain_code - zero_code) / IDEAL_GAIN_CODE:.3f}.")
+
+    if offsets:
+        low = min(offsets, key=lambda sample: (offsets[sample], sample))
+        high = max(offsets, key=lambda sample: (offsets[sample], -sample))
+        extremes = f"{extreme(low, 'most negative')} {extreme(high, 'most positive')}"
     else:
-        extremes = "No zero code was read, so the extremes are not known."
+        extremes = "No offset was read, so the extremes are not known."
 
     return section(
         "Test codes at mismatch samples",
-        f"The testmode bench runs the whole core with its logic at {SAMPLES} fixed-seed mismatch "
-        "samples at ``tt``, once for the gain code (tm = 10, +FS/4 selected) and once for the zero "
-        "code (tm = 01, vcm selected). The zero code is the stage-1 offset as the whole core sees "
-        "it, in units of the 192 codes that +FS/4 gives, so its most negative and most positive "
-        "samples are the offset extremes of this deck. The same seed does not give the same offset "
-        "in the offset deck, as the zero codes of samples 1 to 7 showed, so the offset deck's "
-        "extremes are not used to name them. "
-        "The gain error is judged against +-4% and the zero code against +-8 codes.",
-        list_table(["Sample", "Gain code", "Gain error (%)", "Zero code"], table),
+        f"The offset bench and the testmode bench run at the first {samples} fixed-seed mismatch "
+        "samples at ``tt``, because signoff runs samples from the first. The testmode bench runs "
+        "the whole core with its logic once for the gain code (tm = 10, +FS/4 selected) and once "
+        "for the zero code (tm = 01, vcm selected). The first instances of liamash_core are those "
+        "of the offset bench in the same order, so a sample gives the devices of stage 1 the same "
+        "mismatch in both benches, and the offset (mV) is that of the offset bench. The tester's "
+        "gain is the gain code less the zero code, over 192. The gain error is judged against "
+        "+-4% and the zero code against +-8 codes.",
+        list_table(["Sample", "Offset (mV)", "Gain code", "Gain error (%)", "Zero code", "Tester's gain"], table),
         extremes,
-        f"Made by ``make code-extremes`` on {revision()}, from the logs in ``{folder}``.",
+        f"Made by ``make code-extremes`` on {revision()}, from the logs in ``{runs}``.",
     )
 
 
@@ -375,6 +387,7 @@ def main(argv=None):
     parser.add_argument("part", choices=sorted(SECTIONS))
     parser.add_argument("--runs", required=True)
     parser.add_argument("--corners", default="")
+    parser.add_argument("--samples", type=int, default=0)
     parser.add_argument("--document", default=DOCUMENT)
     args = parser.parse_args(argv)
 
@@ -384,7 +397,9 @@ def main(argv=None):
     elif args.part == "vcm-well":
         text = vcm_section(args.runs, problems)
     elif args.part == "codes":
-        text = codes_section(args.runs, problems)
+        if args.samples < 1:
+            parser.error("codes needs --samples")
+        text = codes_section(args.runs, args.samples, problems)
     else:
         text = mismatch_section(args.runs, problems)
 

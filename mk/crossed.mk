@@ -28,11 +28,17 @@ comparator-mismatch: netlists layout
 		status=$$?; mkdir -p build/comparator-mismatch; echo $$status > build/comparator-mismatch/exit_status
 	$(PYTHON) -m liamash.crossed mismatch --runs build/comparator-mismatch
 
-# Both test codes at the 30 mismatch samples at tt. The zero code of each sample is its stage-1
-# offset as the whole core sees it, so its extremes name the offset extremes of this deck, and the
-# table gives the gain code of each sample. A sample outside a row's bound makes signoff exit 1,
-# and the table script then fails the target.
+# Both test codes and the stage-1 offset at the first CODE_SAMPLES mismatch samples at tt, which
+# names the samples of most negative and most positive offset among them. signoff runs samples
+# from the first only, and each sample costs two testmode records. A sample outside a row's bound
+# makes signoff exit 1, and the table script then fails the target.
+CODE_SAMPLES ?= 4
+
 code-extremes: netlists layout logic-vvp
-	@signoff sim $(CROSSED_CONFIG) testmode --samples 30 -j $(CROSSED_JOBS) --out build/code-extremes; \
-		status=$$?; mkdir -p build/code-extremes; echo $$status > build/code-extremes/exit_status
-	$(PYTHON) -m liamash.crossed codes --runs build/code-extremes
+	@signoff sim signoff/liamash.toml offset --corner tt --samples $(CODE_SAMPLES) -j $(CROSSED_JOBS) \
+		--out build/code-extremes/offset; \
+		status=$$?; mkdir -p build/code-extremes/offset; echo $$status > build/code-extremes/offset/exit_status
+	@signoff sim $(CROSSED_CONFIG) testmode --samples $(CODE_SAMPLES) -j $(CROSSED_JOBS) \
+		--out build/code-extremes/testmode; \
+		status=$$?; mkdir -p build/code-extremes/testmode; echo $$status > build/code-extremes/testmode/exit_status
+	$(PYTHON) -m liamash.crossed codes --runs build/code-extremes --samples $(CODE_SAMPLES)

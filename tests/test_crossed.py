@@ -42,38 +42,72 @@ def test_table_marks_a_missing_log(tmp_path):
     assert "Not run yet." in text
 
 
-def write_codes(runs, zero_codes, gain_codes):
-    folder = runs / "spec" / "testmode"
-    for sample, (zero, gain) in enumerate(zip(zero_codes, gain_codes), start=1):
+def write_codes(runs, offsets, zero_codes, gain_codes):
+    for sample, (offset, zero, gain) in enumerate(zip(offsets, zero_codes, gain_codes), start=1):
+        run = runs / "offset" / "spec" / "offset" / f"tt_sample_{sample}"
+        run.mkdir(parents=True)
+        (run / "run.log").write_text(f"offset_mv = {offset}\n")
         for prefix, code in (("tt_sample_", gain), ("tt_tm_code_1_sample_", zero)):
-            run = folder / f"{prefix}{sample}"
+            run = runs / "testmode" / "spec" / "testmode" / f"{prefix}{sample}"
             run.mkdir(parents=True)
             error = 100 * (gain - 192) / 192
             text = f"code = {code}\n" + (f"gain_error_pct = {error:.3f}\n" if prefix == "tt_sample_" else "")
             (run / "post.log").write_text(text)
-    (runs / "exit_status").write_text("0\n")
+    for bench in ("offset", "testmode"):
+        (runs / bench / "exit_status").write_text("0\n")
 
 
-def test_codes_name_the_zero_code_extremes(tmp_path):
+def test_codes_name_the_offset_extremes(tmp_path):
     runs = tmp_path / "runs"
-    zero = [0] * crossed.SAMPLES
-    zero[20], zero[29] = -3, 5
-    gain = [192] * crossed.SAMPLES
-    gain[20], gain[29] = 189, 194
-    write_codes(runs, zero, gain)
+    write_codes(runs, [0.3, 2.2, -0.7, 1.1], [0, 3, -1, 1], [192, 195, 190, 191])
     document = tmp_path / "crossed.rst"
-    crossed.main(["codes", "--runs", str(runs), "--document", str(document)])
+    crossed.main(["codes", "--runs", str(runs), "--samples", "4", "--document", str(document)])
     text = " ".join(document.read_text().split())
-    assert "most negative zero code is -3, at sample 21, whose gain code is 189" in text
-    assert "most positive is 5, at sample 30, whose gain code is 194" in text
+    assert ("most negative offset is -0.70 mV, at sample 3, with a gain code of 190, a zero code of -1 "
+            "and a tester's gain of 0.995") in text
+    assert ("most positive offset is 2.20 mV, at sample 2, with a gain code of 195, a zero code of 3 "
+            "and a tester's gain of 1.000") in text
+
+
+def test_codes_name_the_extremes_in_either_order(tmp_path):
+    runs = tmp_path / "runs"
+    write_codes(runs, [-0.7, 2.2], [-1, 3], [190, 195])
+    document = tmp_path / "crossed.rst"
+    crossed.main(["codes", "--runs", str(runs), "--samples", "2", "--document", str(document)])
+    text = " ".join(document.read_text().split())
+    assert "most negative offset is -0.70 mV, at sample 1" in text
+    assert "most positive offset is 2.20 mV, at sample 2" in text
+
+
+def test_codes_judge_a_gain_error(tmp_path):
+    runs = tmp_path / "runs"
+    write_codes(runs, [0.1, 0.2], [0, 0], [192, 182])
+    document = tmp_path / "crossed.rst"
+    with pytest.raises(SystemExit):
+        crossed.main(["codes", "--runs", str(runs), "--samples", "2", "--document", str(document)])
+    assert "-5.21 fail" in document.read_text()
 
 
 def test_codes_fail_on_a_missing_sample(tmp_path):
     runs = tmp_path / "runs"
-    write_codes(runs, [0] * crossed.SAMPLES, [192] * crossed.SAMPLES)
-    for log in (runs / "spec" / "testmode" / "tt_tm_code_1_sample_7").iterdir():
+    write_codes(runs, [0.1, 0.2, 0.3], [0, 0, 0], [192, 192, 192])
+    for log in (runs / "testmode" / "spec" / "testmode" / "tt_tm_code_1_sample_2").iterdir():
         log.unlink()
     document = tmp_path / "crossed.rst"
     with pytest.raises(SystemExit):
-        crossed.main(["codes", "--runs", str(runs), "--document", str(document)])
+        crossed.main(["codes", "--runs", str(runs), "--samples", "3", "--document", str(document)])
     assert "missing" in document.read_text()
+
+
+def test_codes_fail_on_a_garbled_offset(tmp_path):
+    runs = tmp_path / "runs"
+    write_codes(runs, [0.1, 0.2], [0, 0], [192, 192])
+    (runs / "offset" / "spec" / "offset" / "tt_sample_2" / "run.log").write_text("offset_mv = ?\n")
+    document = tmp_path / "crossed.rst"
+    with pytest.raises(SystemExit):
+        crossed.main(["codes", "--runs", str(runs), "--samples", "2", "--document", str(document)])
+
+
+def test_codes_need_a_sample_count(tmp_path):
+    with pytest.raises(SystemExit):
+        crossed.main(["codes", "--runs", str(tmp_path), "--document", str(tmp_path / "crossed.rst")])
