@@ -222,16 +222,16 @@ proc tg_rows {gates} {
 # sampling and dac gates, two units a gate
 # side n mirrors side p, strips included
 lassign [tg_rows {
-    topp  vrefp selp        selpb       vdd   2 std
-    topp  vrefn seln        selnb       vdd   2 std
+    topp  vrefp selp        selpb       vrefp 2 std
+    topp  vrefn seln        selnb       vrefp 2 std
     topp  vcm   phi1d_zero  phi1db_zero vrefp 2 lvt
     topp  fs4p  phi1d_fs4   phi1db_fs4  vrefp 2 lvt
     topp  inp   phi1d_in    phi1db_in   vrefp 2 lvt
     inn   topn  phi1d_in    phi1db_in   vrefp 2 lvt
     fs4n  topn  phi1d_fs4   phi1db_fs4  vrefp 2 lvt
     vcm   topn  phi1d_zero  phi1db_zero vrefp 2 lvt
-    vrefn topn  selp        selpb       vdd   2 std
-    vrefp topn  seln        selnb       vdd   2 std
+    vrefn topn  selp        selpb       vrefp 2 std
+    vrefp topn  seln        selnb       vrefp 2 std
 }] sample_n sample_p
 
 # summing-node and bottom-plate reset gates

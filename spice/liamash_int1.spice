@@ -11,9 +11,9 @@ xdac vdd vss phi2d phi2db y1 selp selpb seln selnb liamash_dacdrv
 * The gates near 0.9 V (pins, vcm, +FS/4, bottom plates and summing nodes)
 * are one liamash_int1_tg each, of low-threshold devices, because standard
 * devices are in weak inversion near vcm at ss_cold. Their pmos wells are on
-* vrefp, which is up before the supply and tops the input range: no well
-* conducts at power-up, and a pin at 1.5 V in overload forward biases one by
-* 0.3 V only. See doc/notes/int1-fs4-gate.rst and int1-vcm-wells.rst.
+* vrefp, which tops the input range: no well conducts at power-up, whether
+* the references come up before the supply or after it, and a pin at 1.5 V
+* in overload forward biases one by 0.3 V only. See doc/notes/int1-fs4-gate.rst and int1-vcm-wells.rst.
 
 * The input selection is the sampling gate itself: one gate a source, each
 * on its own gated copy of phi1d, so the input sees a single switch.
@@ -27,8 +27,9 @@ xdac vdd vss phi2d phi2db y1 selp selpb seln selnb liamash_dacdrv
 xinp topp inp phi1d_in phi1db_in vrefp vss liamash_int1_tg
 xzerop topp vcm phi1d_zero phi1db_zero vrefp vss liamash_int1_tg
 xfs4p topp fs4p phi1d_fs4 phi1db_fs4 vrefp vss liamash_int1_tg
-xrefpp topp vrefp selp selpb vdd vss liamash_tg
-xrefnp topp vrefn seln selnb vdd vss liamash_tg
+* dac gates: wells on vrefp, which no terminal exceeds in either power-up order
+xrefpp topp vrefp selp selpb vrefp vss liamash_tg
+xrefnp topp vrefn seln selnb vrefp vss liamash_tg
 xcs1p botp topp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcmp botp vcm phi1 phi1b vrefp vss liamash_int1_tg
 xsump botp sumn phi2 phi2b vrefp vss liamash_int1_tg
@@ -41,8 +42,9 @@ xci4p sumn v1p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xinn topn inn phi1d_in phi1db_in vrefp vss liamash_int1_tg
 xzeron topn vcm phi1d_zero phi1db_zero vrefp vss liamash_int1_tg
 xfs4n topn fs4n phi1d_fs4 phi1db_fs4 vrefp vss liamash_int1_tg
-xrefpn topn vrefn selp selpb vdd vss liamash_tg
-xrefnn topn vrefp seln selnb vdd vss liamash_tg
+* dac gates: wells on vrefp, which no terminal exceeds in either power-up order
+xrefpn topn vrefn selp selpb vrefp vss liamash_tg
+xrefnn topn vrefp seln selnb vrefp vss liamash_tg
 xcs1n botn topn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcmn botn vcm phi1 phi1b vrefp vss liamash_int1_tg
 xsumn botn sump phi2 phi2b vrefp vss liamash_int1_tg

@@ -37,11 +37,12 @@ xcbp sharep cbpt sky130_fd_pr__cap_mim_m3_1 w=4.42 l=4.42 m=3
 xcbn sharen cbnt sky130_fd_pr__cap_mim_m3_1 w=4.42 l=4.42 m=3
 xdrvb vdd vss phi2d phi2db y1 bselp bselpb bseln bselnb liamash_dacdrv
 xcb0p cbpt vcm phi1d phi1db well vss liamash_int2_gate
-xcbhp cbpt vrefp bselp bselpb vdd vss liamash_tg
-xcblp cbpt vrefn bseln bselnb vdd vss liamash_tg
+* reference gates: wells on vrefp, since the switched well sits at vcm below vrefp while vdd is off
+xcbhp cbpt vrefp bselp bselpb vrefp vss liamash_tg
+xcblp cbpt vrefn bseln bselnb vrefp vss liamash_tg
 xcb0n cbnt vcm phi1d phi1db well vss liamash_int2_gate
-xcbhn cbnt vrefn bselp bselpb vdd vss liamash_tg
-xcbln cbnt vrefp bseln bselnb vdd vss liamash_tg
+xcbhn cbnt vrefn bselp bselpb vrefp vss liamash_tg
+xcbln cbnt vrefp bseln bselnb vrefp vss liamash_tg
 
 * Cc, one element a thermometer bit
 xcc1 vdd vss well vrefp vrefn vcm phi1d phi1db phi2d phi2db t1 sharep sharen liamash_int2_element
@@ -64,11 +65,12 @@ xdrv vdd vss phi2d phi2db bit selp selpb seln selnb liamash_dacdrv
 xccp sharep topp sky130_fd_pr__cap_mim_m3_1 w=4.42 l=4.42
 xccn sharen topn sky130_fd_pr__cap_mim_m3_1 w=4.42 l=4.42
 xc0p topp vcm phi1d phi1db well vss liamash_int2_gate
-xchp topp vrefp selp selpb vdd vss liamash_tg
-xclp topp vrefn seln selnb vdd vss liamash_tg
+* reference gates: wells on vrefp, since the switched well sits at vcm below vrefp while vdd is off
+xchp topp vrefp selp selpb vrefp vss liamash_tg
+xclp topp vrefn seln selnb vrefp vss liamash_tg
 xc0n topn vcm phi1d phi1db well vss liamash_int2_gate
-xchn topn vrefn selp selpb vdd vss liamash_tg
-xcln topn vrefp seln selnb vdd vss liamash_tg
+xchn topn vrefn selp selpb vrefp vss liamash_tg
+xcln topn vrefp seln selnb vrefp vss liamash_tg
 cwtp topp vss 2f
 cwtn topn vss 2f
 .ends liamash_int2_element
