@@ -35,16 +35,24 @@ VCM_FIGURES = [
     ("vcm_drawn_peak_ua", "uA", "peak current drawn from the vcm source"),
     ("vcm_returned_peak_ua", "uA", "peak current returned into the vcm source"),
     ("vcm_returned_clock_peak_ua", "uA", "largest one-clock mean returned into the vcm source"),
+    ("vrefp_drawn_peak_ua", "uA", "peak current drawn from the vrefp source"),
+    ("vrefp_drawn_clock_peak_ua", "uA", "largest one-clock mean drawn from the vrefp source"),
+    ("vrefp_returned_peak_ua", "uA", "peak current returned into the vrefp source"),
+    ("vrefn_drawn_peak_ua", "uA", "peak current drawn from the vrefn source"),
+    ("vrefn_returned_peak_ua", "uA", "peak current returned into the vrefn source"),
+    ("vdd_returned_peak_ua", "uA", "peak current returned into the vdd source"),
+    ("vdd_returned_clock_peak_ua", "uA", "largest one-clock mean returned into the vdd source"),
     ("well_mean_ua", "uA", "mean current of all mid-rail wells"),
     ("well_peak_ua", "uA", "peak current of all mid-rail wells"),
     ("well_int1_peak_ua", "uA", "peak well current, stage-1 switches"),
     ("well_int2_peak_ua", "uA", "peak well current, stage-2 switches"),
     ("well_ota1_peak_ua", "uA", "peak well current, OTA1 CMFB switches"),
     ("well_ota2_peak_ua", "uA", "peak well current, OTA2 CMFB switches"),
+    ("well_dac_peak_ua", "uA", "peak well current, DAC reference gates of both stages"),
     ("v1_peak_v", "V", "highest stage-1 output"),
     ("v2_peak_v", "V", "highest stage-2 output"),
 ]
-VCM_RUNS = [("powerup", "power-up"), ("overload", "overload")]
+VCM_RUNS = [("powerup", "power-up"), ("supplyfirst", "supply first"), ("overload", "overload")]
 
 MISMATCH_ROWS = [("stage1_threshold_sigma", "stage-1", "tt_stage1_1_sample_"),
                  ("flash_threshold_sigma", "flash (taps 16 and 8)", "tt_sample_")]
@@ -215,8 +223,9 @@ def vcm_section(runs, problems):
     for key in gates:
         cells = ["``xcore." + key.removeprefix("well_").removesuffix("_peak_ua").replace("_x", ".x") + "``"]
         for corner in VCM_CORNERS:
+            # the deck prints a gate once for each power-up order
             values = figures[corner].get(key, [])
-            cells.append(number(values[-1]) if values else "below 0.1")
+            cells.append(number(max(values)) if values else "below 0.1")
         gate_table.append(cells)
 
     header = ["Figure", "Unit"] + [f"{label}, ``{corner}``" for _, label in VCM_RUNS for corner in VCM_CORNERS]
@@ -225,15 +234,19 @@ def vcm_section(runs, problems):
         "A pmos well of a mid-rail gate on vcm would be forward biased into the external vcm by "
         "any node above it. The stage-1 gates therefore have their wells on vrefp, the top of the "
         "input range, and the stage-2 gates and both amplifiers' cmfb switches sit on a well node "
-        "held at the higher of vdd and vcm, because vcm and the references come up before the "
-        "supply. The whole core is powered up from a "
-        "1 us supply ramp and runs 40 clocks with a small input (power-up), and then 40 clocks "
-        "with +-0.6 V a side, twice full scale, so that both integrators rail (overload). The vcm "
-        "source sits behind 20 ohm with 100 pF on the pin. Drawn current flows out of the source "
-        "into the core, and returned current flows back into it. The well currents are the "
-        "junction currents of the pmos of every mid-rail gate, positive into the well.",
+        "held at the higher of vdd and vcm. The DAC gates, each with a terminal on vrefp or vrefn, "
+        "have their wells on vrefp in both stages. The references, vcm and the input may come up "
+        "before the supply or after it. The whole core is powered up from a 1 us supply ramp with "
+        "the references, vcm and the input already up, and runs 40 clocks with a small input "
+        "(power-up), and then 40 clocks with +-0.6 V a side, twice full scale, so that both "
+        "integrators rail (overload). A second run ramps the references, vcm and the input in "
+        "1 us from 1.5 us, after the supply, and runs to 24 clocks past the ramp (supply first). "
+        "Each source sits behind 20 ohm with 100 pF on the pin. Drawn current flows out of a source "
+        "into the core, and returned current flows back into it, so current returned into vdd "
+        "back-powers the supply. The well currents are the junction currents of the pmos of every "
+        "mid-rail gate and every DAC gate, positive into the well.",
         list_table(header, table),
-        "The gates whose wells carry more than 0.1 uA at their peak in either run are listed below.",
+        "The gates whose wells carry more than 0.1 uA at their peak in any run are listed below.",
         list_table(["Gate", "Peak at ``ss_cold`` (uA)", "Peak at ``ff_hot`` (uA)"], gate_table),
         f"Made by ``make vcm-well`` on {revision()}, from the logs in ``{runs}/spec/vcmwell/CORNER``.",
     )

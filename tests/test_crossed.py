@@ -77,3 +77,55 @@ def test_codes_fail_on_a_missing_sample(tmp_path):
     with pytest.raises(SystemExit):
         crossed.main(["codes", "--runs", str(runs), "--document", str(document)])
     assert "missing" in document.read_text()
+
+
+def write_vcm_logs(runs, gate_peaks, left_out=()):
+    for corner, peaks in gate_peaks.items():
+        folder = runs / "spec" / "vcmwell" / corner
+        folder.mkdir(parents=True)
+        lines = []
+        for run, _ in crossed.VCM_RUNS:
+            for name, _, _ in crossed.VCM_FIGURES:
+                if (corner, f"{run}_{name}") not in left_out:
+                    lines.append(f"{run}_{name} = 0.25")
+        lines += [f"well_xint2_xcc1_xchp_peak_ua = {peak}" for peak in peaks]
+        (folder / "run.log").write_text("\n".join(lines) + "\n")
+    (runs / "exit_status").write_text("0\n")
+
+
+def gate_row(text):
+    lines = text.splitlines()
+    index = next(number for number, line in enumerate(lines) if "xcore.xint2.xcc1.xchp" in line)
+    return [cell.strip(" *-") for cell in lines[index:index + 3]]
+
+
+def test_vcm_gate_table_takes_the_larger_order(tmp_path):
+    runs = tmp_path / "runs"
+    write_vcm_logs(runs, {"ss_cold": [0.3, 2.5], "ff_hot": [7.5, 0.4]})
+    document = tmp_path / "crossed.rst"
+    crossed.main(["vcm-well", "--runs", str(runs), "--document", str(document)])
+    text = document.read_text()
+    assert gate_row(text) == ["``xcore.xint2.xcc1.xchp``", "2.5", "7.5"]
+    assert "supply first, ``ff_hot``" in text
+    assert "largest one-clock mean returned into the vdd source" in text
+
+
+def test_vcm_table_fails_on_a_missing_figure(tmp_path):
+    runs = tmp_path / "runs"
+    write_vcm_logs(runs, {"ss_cold": [0.3], "ff_hot": [0.4]},
+                   left_out={("ff_hot", "supplyfirst_vdd_returned_clock_peak_ua")})
+    document = tmp_path / "crossed.rst"
+    with pytest.raises(SystemExit):
+        crossed.main(["vcm-well", "--runs", str(runs), "--document", str(document)])
+    assert "missing" in document.read_text()
+
+
+def test_vcm_table_fails_on_a_garbled_figure(tmp_path):
+    runs = tmp_path / "runs"
+    write_vcm_logs(runs, {"ss_cold": [0.3], "ff_hot": [0.4]},
+                   left_out={("ss_cold", "powerup_well_dac_peak_ua")})
+    log = runs / "spec" / "vcmwell" / "ss_cold" / "run.log"
+    log.write_text(log.read_text() + "powerup_well_dac_peak_ua = \n")
+    document = tmp_path / "crossed.rst"
+    with pytest.raises(SystemExit):
+        crossed.main(["vcm-well", "--runs", str(runs), "--document", str(document)])
