@@ -232,12 +232,16 @@ Current into vcm
 A pmos well of a mid-rail gate on vcm would be forward biased into the external vcm by any node
 above it. The stage-1 gates therefore have their wells on vrefp, the top of the input range, and the
 stage-2 gates and both amplifiers' cmfb switches sit on a well node held at the higher of vdd and
-vcm, because vcm and the references come up before the supply. The whole core is powered up from a 1
-us supply ramp and runs 40 clocks with a small input (power-up), and then 40 clocks with +-0.6 V a
-side, twice full scale, so that both integrators rail (overload). The vcm source sits behind 20 ohm
-with 100 pF on the pin. Drawn current flows out of the source into the core, and returned current
-flows back into it. The well currents are the junction currents of the pmos of every mid-rail gate,
-positive into the well.
+vcm. The DAC gates, each with a terminal on vrefp or vrefn, have their wells on vrefp in both
+stages. The references, vcm and the input may come up before the supply or after it. The whole core
+is powered up from a 1 us supply ramp with the references, vcm and the input already up, and runs 40
+clocks with a small input (power-up), and then 40 clocks with +-0.6 V a side, twice full scale, so
+that both integrators rail (overload). A second run ramps the references, vcm and the input in 1 us
+from 1.5 us, after the supply, and runs to 24 clocks past the ramp (supply first). Each source sits
+behind 20 ohm with 100 pF on the pin. Drawn current flows out of a source into the core, and
+returned current flows back into it, so current returned into vdd back-powers the supply. The well
+currents are the junction currents of the pmos of every mid-rail gate and every DAC gate, positive
+into the well.
 
 .. list-table::
    :header-rows: 1
@@ -246,82 +250,172 @@ positive into the well.
      - Unit
      - power-up, ``ss_cold``
      - power-up, ``ff_hot``
+     - supply first, ``ss_cold``
+     - supply first, ``ff_hot``
      - overload, ``ss_cold``
      - overload, ``ff_hot``
    * - mean current drawn from the vcm source
      - uA
-     - -24.5
-     - -4.78
-     - 1.15
-     - 0.0466
+     - -37.4
+     - -20.8
+     - 16.5
+     - 15.7
+     - 1.08
+     - -0.0232
    * - peak current drawn from the vcm source
      - uA
-     - 96.5
-     - 671
-     - 89.1
-     - 72.1
+     - 95.5
+     - 185
+     - 180
+     - 225
+     - 89.6
+     - 66.4
    * - peak current returned into the vcm source
      - uA
-     - 378
-     - 346
+     - 489
+     - 369
+     - 145
+     - 372
      - 22.4
-     - 32.1
+     - 31.3
    * - largest one-clock mean returned into the vcm source
      - uA
-     - 368
-     - 291
-     - -0.505
-     - 0.444
+     - 469
+     - 356
+     - 2.52
+     - 18.3
+     - -0.443
+     - 0.425
+   * - peak current drawn from the vrefp source
+     - uA
+     - 793
+     - 2334
+     - 227
+     - 249
+     - 114
+     - 133
+   * - largest one-clock mean drawn from the vrefp source
+     - uA
+     - 743
+     - 2211
+     - 132
+     - 132
+     - 9.2
+     - 9.26
+   * - peak current returned into the vrefp source
+     - uA
+     - 14.9
+     - 18.4
+     - 30.5
+     - 39.7
+     - 14.2
+     - 13.8
+   * - peak current drawn from the vrefn source
+     - uA
+     - 18.5
+     - 50
+     - 123
+     - 143
+     - 15.7
+     - 51.2
+   * - peak current returned into the vrefn source
+     - uA
+     - 223
+     - 1939
+     - 139
+     - 170
+     - 186
+     - 207
+   * - peak current returned into the vdd source
+     - uA
+     - 129
+     - 235
+     - 68.2
+     - 228
+     - -42
+     - 193
+   * - largest one-clock mean returned into the vdd source
+     - uA
+     - -0.966
+     - 26.5
+     - -0.864
+     - -1.55
+     - -152
+     - -307
    * - mean current of all mid-rail wells
      - uA
-     - -4.13e-05
-     - -6.43e-05
+     - -4.14e-05
+     - -6.47e-05
+     - -4.95e-05
+     - -0.000199
      - -4.67e-05
-     - 0.00153
+     - -8.5e-05
    * - peak current of all mid-rail wells
      - uA
-     - -1.12e-05
-     - 0.179
-     - -3.32e-05
-     - 0.0265
+     - -1.2e-05
+     - 0.167
+     - -4.95e-05
+     - -0.000199
+     - -3.4e-05
+     - 0.00114
    * - peak well current, stage-1 switches
      - uA
-     - -2.96e-06
-     - 0.179
-     - -4.86e-06
-     - 0.0267
+     - -2.54e-06
+     - 0.167
+     - -5.98e-06
+     - -1.51e-05
+     - -5.26e-06
+     - 0.0013
    * - peak well current, stage-2 switches
      - uA
-     - 1.12e-06
-     - 0.001
+     - 1.21e-06
+     - 0.000724
+     - -2.3e-05
+     - -4.19e-05
      - -1.2e-05
-     - -3.08e-05
+     - -3.09e-05
    * - peak well current, OTA1 CMFB switches
      - uA
-     - -4.05e-06
-     - 0.000103
-     - -7.76e-06
-     - -4.77e-05
+     - -4.11e-06
+     - 9.82e-05
+     - -1.02e-05
+     - -7.08e-05
+     - -7.79e-06
+     - -5.3e-05
    * - peak well current, OTA2 CMFB switches
      - uA
-     - -4.06e-06
-     - 0.0383
-     - -8.13e-06
-     - 0.000317
+     - -4.12e-06
+     - 0.0425
+     - -1.03e-05
+     - -7.16e-05
+     - -8.15e-06
+     - 0.000298
+   * - peak well current, DAC reference gates of both stages
+     - uA
+     - -8.56e-06
+     - 0.00377
+     - -1.2e-05
+     - -7.1e-05
+     - -8.91e-06
+     - 0.0136
    * - highest stage-1 output
      - V
-     - 1.58
-     - 1.96
+     - 1.51
+     - 1.95
+     - 1.25
+     - 1.54
      - 1.64
-     - 1.88
+     - 1.86
    * - highest stage-2 output
      - V
-     - 1.61
-     - 2.1
+     - 1.65
+     - 2.11
+     - 1.54
+     - 1.8
      - 1.79
      - 2.09
 
-The gates whose wells carry more than 0.1 uA at their peak in either run are listed below.
+The gates whose wells carry more than 0.1 uA at their peak in any run are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -329,11 +423,8 @@ The gates whose wells carry more than 0.1 uA at their peak in either run are lis
    * - Gate
      - Peak at ``ss_cold`` (uA)
      - Peak at ``ff_hot`` (uA)
-   * - ``xcore.xint1.xsumn``
-     - below 0.1
-     - 0.111
 
-Made by ``make vcm-well`` on revision 318e2f9 with uncommitted changes, from the logs in
+Made by ``make vcm-well`` on revision 5335f60, from the logs in
 ``build/vcm-well/spec/vcmwell/CORNER``.
 
 Comparator threshold mismatch
