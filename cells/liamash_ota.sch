@@ -45,25 +45,25 @@ C {lab_pin.sym} 180 300 0 0 {name=l16 lab=inn}
 C {lab_pin.sym} 220 330 0 0 {name=l17 lab=tail}
 C {lab_pin.sym} 220 300 0 0 {name=l18 lab=vss}
 T {folding sources and pmos cascodes} -60 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MP1 L=6 W=64 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MP1 L=6 W=96 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 630 0 0 {name=l19 lab=fold1}
 C {lab_pin.sym} -20 600 0 0 {name=l20 lab=vbp}
 C {lab_pin.sym} 20 570 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 20 600 0 0 {name=l22 lab=vdd}
-T {W*L 384 um2 for offset} -60 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=MP2 L=6 W=64 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W 96: 0.33 V of vdsat at ff, 85 C, W*L 576 um2 for offset} -60 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=MP2 L=6 W=96 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 630 0 0 {name=l23 lab=fold2}
 C {lab_pin.sym} 180 600 0 0 {name=l24 lab=vbp}
 C {lab_pin.sym} 220 570 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 220 600 0 0 {name=l26 lab=vdd}
 T {1.2 x tail, no fold collapse in slew} 140 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MC1 L=1 W=40 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MC1 L=1 W=60 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 630 0 0 {name=l27 lab=outn}
 C {lab_pin.sym} 380 600 0 0 {name=l28 lab=vcp}
 C {lab_pin.sym} 420 570 0 0 {name=l29 lab=fold1}
 C {lab_pin.sym} 420 600 0 0 {name=l30 lab=fold1}
-T {bulk on source for headroom} 340 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=MC2 L=1 W=40 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W 60, bulk on source for headroom} 340 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=MC2 L=1 W=60 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {L=1: gain at ff, 85 C and 1.62 V} 340 665 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 630 0 0 {name=l31 lab=outp}
 C {lab_pin.sym} 580 600 0 0 {name=l32 lab=vcp}
@@ -111,7 +111,7 @@ C {lab_pin.sym} -20 1200 0 0 {name=l60 lab=ibias}
 C {lab_pin.sym} 20 1230 0 0 {name=l61 lab=vss}
 C {lab_pin.sym} 20 1200 0 0 {name=l62 lab=vss}
 T {copy of MB0} -60 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1200 0 0 {name=MB2 L=6 W=5.9 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1200 0 0 {name=MB2 L=6 W=8.85 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1230 0 0 {name=l63 lab=vbp}
 C {lab_pin.sym} 180 1200 0 0 {name=l64 lab=vbp}
 C {lab_pin.sym} 220 1170 0 0 {name=l65 lab=vdd}
@@ -123,13 +123,19 @@ C {lab_pin.sym} 380 1200 0 0 {name=l68 lab=ibias}
 C {lab_pin.sym} 420 1230 0 0 {name=l69 lab=vss}
 C {lab_pin.sym} 420 1200 0 0 {name=l70 lab=vss}
 T {half of MB0} 340 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=MB4 L=6 W=1.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=MB4 L=1 W=0.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1230 0 0 {name=l71 lab=vcp}
 C {lab_pin.sym} 580 1200 0 0 {name=l72 lab=vcp}
-C {lab_pin.sym} 620 1170 0 0 {name=l73 lab=vdd}
-C {lab_pin.sym} 620 1200 0 0 {name=l74 lab=vdd}
-T {L=6: 0.27 V to 0.47 V over the sources} 540 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MB5 L=6 W=2.95 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1170 0 0 {name=l73 lab=vcr}
+C {lab_pin.sym} 620 1200 0 0 {name=l74 lab=vcr}
+T {replica of MC1 at 4 x its density: its extra vsg is the margin of MP1} 540 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1500 0 0 {name=MB10 L=6 W=5.3 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1530 0 0 {name=l212 lab=vcr}
+C {lab_pin.sym} 780 1500 0 0 {name=l213 lab=vbp}
+C {lab_pin.sym} 820 1470 0 0 {name=l214 lab=vdd}
+C {lab_pin.sym} 820 1500 0 0 {name=l215 lab=vdd}
+T {replica of MP1 at 0.83 x its density, just into triode} 740 1545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MB5 L=6 W=4.425 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1230 0 0 {name=l75 lab=vcn}
 C {lab_pin.sym} 780 1200 0 0 {name=l76 lab=vbp}
 C {lab_pin.sym} 820 1170 0 0 {name=l77 lab=vdd}
@@ -141,7 +147,7 @@ C {lab_pin.sym} 980 1200 0 0 {name=l80 lab=vcn}
 C {lab_pin.sym} 1020 1230 0 0 {name=l81 lab=vss}
 C {lab_pin.sym} 1020 1200 0 0 {name=l82 lab=vss}
 T {L=20: 0.32 V to 0.54 V over the sinks} 940 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=MB7 L=6 W=5.9 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=MB7 L=6 W=8.85 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1230 0 0 {name=l83 lab=vbref}
 C {lab_pin.sym} 1180 1200 0 0 {name=l84 lab=vbp}
 C {lab_pin.sym} 1220 1170 0 0 {name=l85 lab=vdd}
