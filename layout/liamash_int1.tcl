@@ -287,20 +287,22 @@ set ota_n {
     {n 1 20 1 {vcn vss} {vcn} vss}
 }
 
-# folding sources AABBBBAA with dummies, cmfb switches, bias
+# folding sources AABBBBAA with dummies, cmfb switches, bias and the cascode
+# replica stack
 set ota_p {
-    {p 5.9 6 1 {vbref vdd} {vbp} vdd}
+    {p 8.85 6 1 {vbref vdd} {vbp} vdd}
     {p 12 0.15 1 {share3 vbref} {phi2b} well}
     {p 12 0.15 1 {share4 vbref} {phi2b} well}
     {p 12 0.15 1 {share3 vctrl} {phi1b} well}
     {p 12 0.15 1 {share4 vctrl} {phi1b} well}
     {p 12 0.15 1 {share1 vcm} {phi2b} well}
-    {p 16 6 10 {vdd vdd fold1 vdd fold2 vdd fold2 vdd fold1 vdd vdd}
+    {p 24 6 10 {vdd vdd fold1 vdd fold2 vdd fold2 vdd fold1 vdd vdd}
         {vdd vbp vbp vbp vbp vbp vbp vbp vbp vdd} vdd}
     {p 12 0.15 1 {share2 vcm} {phi2b} well}
-    {p 5.9 6 1 {vbp vdd} {vbp} vdd}
-    {p 1.5 6 1 {vcp vdd} {vcp} vdd}
-    {p 2.95 6 1 {vcn vdd} {vbp} vdd}
+    {p 8.85 6 1 {vbp vdd} {vbp} vdd}
+    {p 5.3 6 1 {vcr vdd} {vbp} vdd}
+    {p 0.5 1 1 {vcp vcr} {vcp} vcr}
+    {p 4.425 6 1 {vcn vdd} {vbp} vdd}
     {p 1 0.5 1 {well vdd} {vcm} well}
     {p 1 0.5 1 {well vcm} {vdd} well}
 }
@@ -318,9 +320,9 @@ set pair_upper {
     {p 12 0.15 1 {share1 v1p} {phi1b} well}
     {n 6 0.15 1 {share1 v1p} {phi1} vss}
     {n 5 0.5 2 {sink2 v1p sink2} {vcn vcn} vss}
-    {p 10 1 4 {fold2 v1p fold2 v1p fold2} {vcp vcp vcp vcp} fold2}
+    {p 15 1 4 {fold2 v1p fold2 v1p fold2} {vcp vcp vcp vcp} fold2}
     {n 15 1.65 6 {tail tail fold2 tail fold1 tail tail} {tail sumn sumn sump sump tail} vss}
-    {p 10 1 4 {fold1 v1n fold1 v1n fold1} {vcp vcp vcp vcp} fold1}
+    {p 15 1 4 {fold1 v1n fold1 v1n fold1} {vcp vcp vcp vcp} fold1}
     {n 5 0.5 2 {sink1 v1n sink1} {vcn vcn} vss}
     {n 6 0.15 1 {share2 v1n} {phi1} vss}
     {p 12 0.15 1 {share2 v1n} {phi1b} well}
