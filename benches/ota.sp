@@ -71,8 +71,8 @@ xgateoff vdd vss phi1d phi1db vss vdd phi1d_off phi1db_off liamash_phase_gate
 xinp topp vcm phi1d_in phi1db_in vrefp vss liamash_int1_tg
 xzerop topp vcm phi1d_off phi1db_off vrefp vss liamash_int1_tg
 xfs4p topp vcm phi1d_off phi1db_off vrefp vss liamash_int1_tg
-xrefpp topp vrefp selp selpb vdd vss liamash_tg
-xrefnp topp vrefn seln selnb vdd vss liamash_tg
+xrefpp topp vrefp selp selpb vrefp vss liamash_tg
+xrefnp topp vrefn seln selnb vrefp vss liamash_tg
 xcs1p botp topp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcmp botp vcm phi1 phi1b vrefp vss liamash_int1_tg
 xsump botp sumn phi2 phi2b vrefp vss liamash_int1_tg
@@ -80,8 +80,8 @@ xci1p sumn outp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 m=4
 xinn topn vcm phi1d_in phi1db_in vrefp vss liamash_int1_tg
 xzeron topn vcm phi1d_off phi1db_off vrefp vss liamash_int1_tg
 xfs4n topn vcm phi1d_off phi1db_off vrefp vss liamash_int1_tg
-xrefpn topn vrefn selp selpb vdd vss liamash_tg
-xrefnn topn vrefp seln selnb vdd vss liamash_tg
+xrefpn topn vrefn selp selpb vrefp vss liamash_tg
+xrefnn topn vrefp seln selnb vrefp vss liamash_tg
 xcs1n botn topn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcmn botn vcm phi1 phi1b vrefp vss liamash_int1_tg
 xsumn botn sump phi2 phi2b vrefp vss liamash_int1_tg
@@ -129,11 +129,11 @@ xcbp sharep cbpt sky130_fd_pr__cap_mim_m3_1 w=4.42 l=4.42 m=3
 xcbn sharen cbnt sky130_fd_pr__cap_mim_m3_1 w=4.42 l=4.42 m=3
 xdrvb vdd vss phi2d phi2db vss bselp bselpb bseln bselnb liamash_dacdrv
 xcb0p cbpt vcm phi1d phi1db vdd vss liamash_int2_gate
-xcbhp cbpt vrefp bselp bselpb vdd vss liamash_tg
-xcblp cbpt vrefn bseln bselnb vdd vss liamash_tg
+xcbhp cbpt vrefp bselp bselpb vrefp vss liamash_tg
+xcblp cbpt vrefn bseln bselnb vrefp vss liamash_tg
 xcb0n cbnt vcm phi1d phi1db vdd vss liamash_int2_gate
-xcbhn cbnt vrefn bselp bselpb vdd vss liamash_tg
-xcbln cbnt vrefp bseln bselnb vdd vss liamash_tg
+xcbhn cbnt vrefn bselp bselpb vrefp vss liamash_tg
+xcbln cbnt vrefp bseln bselnb vrefp vss liamash_tg
 xcc1 vdd vss vdd vrefp vrefn vcm phi1d phi1db phi2d phi2db vdd sharep sharen liamash_int2_element
 xcc2 vdd vss vdd vrefp vrefn vcm phi1d phi1db phi2d phi2db vss sharep sharen liamash_int2_element
 xcc3 vdd vss vdd vrefp vrefn vcm phi1d phi1db phi2d phi2db vss sharep sharen liamash_int2_element
@@ -183,22 +183,31 @@ xg2 vdd2 0 g2p g2n g2outp g2outn vcm ibg2 phi1_a phi1b_a phi2_a phi2b_a liamash_
 egctrl1 xg1.vctrl 0 vol='v(xg1.vbref)'
 egctrl2 xg2.vctrl 0 vol='v(xg2.vbref)'
 
-* Dc gain: stage 1 integrates to v1 = +0.1 V and -0.1 V and holds each for
-* three clocks with the dac at zero; the gain is the change of v1 over the
-* change of the summing-node difference at the end of phi2. The steps start
-* at clock 9: the switched-capacitor cmfb recovers about a quarter of its
-* error a clock from the fixed start of the control node, and at ff with
-* 1.62 V it was still 80 mV off at clock 4.
+* Dc gain: each stage integrates a level a clock and holds it for two, up
+* to three levels of each sign, and the gain is the change of its output over
+* the change of its summing-node difference at the end of phi2. Stage 1 steps
+* by 0.1 V (x of 0.4 V for one clock) to +-0.3 V, stage 2 by 0.133 V to
+* +-0.4 V. The steps start at clock 9: the switched-capacitor cmfb recovers
+* about a quarter of its error a clock from the fixed start of the control
+* node, and at ff with 1.62 V it was still 80 mV off at clock 4.
 .param period=125n
 vclk clk_src 0 pulse({vdd} 0 {period / 2} 200p 200p {period / 2 - 200p} {period})
 rclk clk_src clk 1k
 xclock vdd 0 clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db clkc liamash_clockgen
 xbiast vdd 0 ibt ibt2 liamash_bias
-xloadt ibt2 ibt2 0 0 sky130_fd_pr__nfet_01v8 l=1 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* The pins of int1 move by at most 0.4 V a clock, since its vrefp, the well
+* of the mid-rail gates, is on vcm here.
+vx x 0 pwl(0 0 {9 * period + 5n} 0 {9 * period + 5.2n} 0.4 {10 * period + 5n} 0.4 {10 * period + 5.2n} 0
++ {12 * period + 5n} 0 {12 * period + 5.2n} 0.4 {13 * period + 5n} 0.4 {13 * period + 5.2n} 0
++ {15 * period + 5n} 0 {15 * period + 5.2n} 0.4 {16 * period + 5n} 0.4 {16 * period + 5.2n} 0
++ {18 * period + 5n} 0 {18 * period + 5.2n} -0.4 {22 * period + 5n} -0.4 {22 * period + 5.2n} 0
++ {24 * period + 5n} 0 {24 * period + 5.2n} -0.4 {25 * period + 5n} -0.4 {25 * period + 5.2n} 0
++ {27 * period + 5n} 0 {27 * period + 5.2n} -0.4 {28 * period + 5n} -0.4 {28 * period + 5.2n} 0)
+
+* stage 1
 bxp xp_src 0 v = {vcm} + v(x) / 2
 bxn xn_src 0 v = {vcm} - v(x) / 2
-vx x 0 pwl(0 0 {9 * period + 5n} 0 {9 * period + 5.2n} 0.4 {10 * period + 5n} 0.4 {10 * period + 5.2n} 0
-+ {13 * period + 5n} 0 {13 * period + 5.2n} -0.8 {14 * period + 5n} -0.8 {14 * period + 5.2n} 0)
 rxp xp_src xp 1k
 rxn xn_src xn 1k
 ry1 y1 0 1k
@@ -213,35 +222,75 @@ cwv1p v1p 0 10f
 cwv1n v1n 0 10f
 cwqt qt 0 5f
 cwqtb qtb 0 5f
+
+* stage 2 at two thirds of the bias, its references on vcm so that its dacs
+* add no charge
+bwp wp_src 0 v = {vcm} + v(x) / 12
+bwn wn_src 0 v = {vcm} - v(x) / 12
+rwp wp_src wp 1k
+rwn wn_src wn 1k
+xint2 vdd 0 wp wn vcm vcm vcm ibt2 0 vdd 0 0 0 phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db v2p v2n liamash_int2
+cwv2p v2p 0 10f
+cwv2n v2n 0 10f
+
 .ic v(v1p)=0.9 v(v1n)=0.9 v(xint1.sump)=0.9 v(xint1.sumn)=0.9 v(xint1.xota.vctrl)=0.95
+.ic v(v2p)=0.9 v(v2n)=0.9 v(xint2.sump)=0.9 v(xint2.sumn)=0.9 v(xint2.xota.vctrl)=0.95
 
 .control
 set num_threads=1
-save vdd v1p v1n phi2 xint1.sump xint1.sumn vdd1#branch vdd2#branch voutp#branch voutn#branch
+save vdd v1p v1n v2p v2n phi2 xint1.sump xint1.sumn xint2.sump xint2.sumn vdd1#branch vdd2#branch voutp#branch voutn#branch
 
-* dc gain from the transient, clocks 12 and 16
-tran 1n 2.13u
+* dc gains from the transient, at the end of the hold clocks
+tran 1n 3.76u
 let vh = v(vdd)[0] / 2
 let v1 = v(v1p) - v(v1n)
 let err = v(xint1.sump) - v(xint1.sumn)
+let v2 = v(v2p) - v(v2n)
+let err2 = v(xint2.sump) - v(xint2.sumn)
 let iout = i(voutp) - i(voutn)
-let t_a = -1
-let t_b = -1
-meas tran t_a when v(phi2)=$&vh fall=1 td=1620n
-meas tran t_b when v(phi2)=$&vh fall=1 td=2120n
-let t_a_read = t_a - 0.5n
-let t_b_read = t_b - 0.5n
-meas tran v1_a find v1 at=$&t_a_read
-meas tran v1_b find v1 at=$&t_b_read
-meas tran err_a find err at=$&t_a_read
-meas tran err_b find err at=$&t_b_read
-let gain = (v1_a - v1_b) / (err_a - err_b)
-let dc_gain = db(gain)
-set dc_gain_db = "$&dc_gain"
 set gain_ok = 1
-if t_a < 1620n or t_b < 2120n or v1_a < 0.08 or v1_b > -0.08
+foreach clock 12 15 18 24 27 30
+  let td = $clock * 125n - 5n
+  let t_{$clock} = -1
+  meas tran t_{$clock} when v(phi2)=$&vh fall=1 td=$&td
+  if t_{$clock} < td or t_{$clock} > td + 10n
+    set gain_ok = 0
+  end
+  let t_read = t_{$clock} - 0.5n
+  meas tran v1_{$clock} find v1 at=$&t_read
+  meas tran err_{$clock} find err at=$&t_read
+  meas tran v2_{$clock} find v2 at=$&t_read
+  meas tran err2_{$clock} find err2 at=$&t_read
+end
+
+* levels within a fifth of a step of their targets
+let s2 = v2_18 / abs(v2_18)
+let level1 = vector(6)
+let level1[0] = v1_12 - 0.1
+let level1[1] = v1_15 - 0.2
+let level1[2] = v1_18 - 0.3
+let level1[3] = v1_24 + 0.1
+let level1[4] = v1_27 + 0.2
+let level1[5] = v1_30 + 0.3
+let level2 = vector(6)
+let level2[0] = s2 * v2_12 - 0.4 / 3
+let level2[1] = s2 * v2_15 - 0.8 / 3
+let level2[2] = s2 * v2_18 - 0.4
+let level2[3] = s2 * v2_24 + 0.4 / 3
+let level2[4] = s2 * v2_27 + 0.8 / 3
+let level2[5] = s2 * v2_30 + 0.4
+if vecmax(abs(level1)) > 0.02 or vecmax(abs(level2)) > 0.027
   set gain_ok = 0
 end
+
+let gain_high = db((v1_18 - v1_15) / (err_18 - err_15))
+let gain_centre = db((v1_12 - v1_24) / (err_12 - err_24))
+let gain_low = db((v1_27 - v1_30) / (err_27 - err_30))
+let gain_worst = min(gain_high, min(gain_centre, gain_low))
+let gain2_high = db((v2_18 - v2_15) / (err2_18 - err2_15))
+let gain2_centre = db((v2_12 - v2_24) / (err2_12 - err2_24))
+let gain2_low = db((v2_27 - v2_30) / (err2_27 - err2_30))
+let gain2_worst = min(gain2_high, min(gain2_centre, gain2_low))
 
 * tail and supply currents from the same transient
 meas tran iout_hi find iout at=400n
@@ -331,7 +380,14 @@ let ugf_phi2 = ugf[1]
 if $gain_ok = 0 or $loops_ok = 0
   echo "error: a gain level or a loop crossing was not found"
 else
-  echo "dc_gain_db = $dc_gain_db"
+  echo "dc_gain_db = $&gain_worst"
+  echo "dc_gain_high_db = $&gain_high"
+  echo "dc_gain_centre_db = $&gain_centre"
+  echo "dc_gain_low_db = $&gain_low"
+  echo "ota2_dc_gain_db = $&gain2_worst"
+  echo "ota2_dc_gain_high_db = $&gain2_high"
+  echo "ota2_dc_gain_centre_db = $&gain2_centre"
+  echo "ota2_dc_gain_low_db = $&gain2_low"
   echo "phase_margin_deg = $&pm_worst"
   echo "cmfb_phase_margin_deg = $&pmcm_worst"
   echo "ota1_phase_margin_deg = $&ota1_pm"
