@@ -291,6 +291,14 @@ let gain2_high = db((v2_18 - v2_15) / (err2_18 - err2_15))
 let gain2_centre = db((v2_12 - v2_24) / (err2_12 - err2_24))
 let gain2_low = db((v2_27 - v2_30) / (err2_27 - err2_30))
 let gain2_worst = min(gain2_high, min(gain2_centre, gain2_low))
+set dc_gain_db = "$&gain_worst"
+set dc_gain_high_db = "$&gain_high"
+set dc_gain_centre_db = "$&gain_centre"
+set dc_gain_low_db = "$&gain_low"
+set ota2_dc_gain_db = "$&gain2_worst"
+set ota2_dc_gain_high_db = "$&gain2_high"
+set ota2_dc_gain_centre_db = "$&gain2_centre"
+set ota2_dc_gain_low_db = "$&gain2_low"
 
 * tail and supply currents from the same transient
 meas tran iout_hi find iout at=400n
@@ -380,14 +388,14 @@ let ugf_phi2 = ugf[1]
 if $gain_ok = 0 or $loops_ok = 0
   echo "error: a gain level or a loop crossing was not found"
 else
-  echo "dc_gain_db = $&gain_worst"
-  echo "dc_gain_high_db = $&gain_high"
-  echo "dc_gain_centre_db = $&gain_centre"
-  echo "dc_gain_low_db = $&gain_low"
-  echo "ota2_dc_gain_db = $&gain2_worst"
-  echo "ota2_dc_gain_high_db = $&gain2_high"
-  echo "ota2_dc_gain_centre_db = $&gain2_centre"
-  echo "ota2_dc_gain_low_db = $&gain2_low"
+  echo "dc_gain_db = $dc_gain_db"
+  echo "dc_gain_high_db = $dc_gain_high_db"
+  echo "dc_gain_centre_db = $dc_gain_centre_db"
+  echo "dc_gain_low_db = $dc_gain_low_db"
+  echo "ota2_dc_gain_db = $ota2_dc_gain_db"
+  echo "ota2_dc_gain_high_db = $ota2_dc_gain_high_db"
+  echo "ota2_dc_gain_centre_db = $ota2_dc_gain_centre_db"
+  echo "ota2_dc_gain_low_db = $ota2_dc_gain_low_db"
   echo "phase_margin_deg = $&pm_worst"
   echo "cmfb_phase_margin_deg = $&pmcm_worst"
   echo "ota1_phase_margin_deg = $&ota1_pm"
