@@ -6,7 +6,7 @@ replica stack. XMB10, a pfet of W 5.3 um and L 6 um with its gate on vbp, copies
 source, and XMB4, a pfet of W 0.5 um and L 1 um with its gate and drain on vcp and its bulk
 on its source, copies a cascode. The stack carries ibias/2 from XMB3. XMB10 is 1.2 times
 wider than a folding source at that current, so it runs just into triode with a small drain
-voltage. XMB4 runs at four times the current density of a cascode, and its extra
+voltage. XMB4 runs at about nine times the current density of a cascode, and its extra
 source-gate voltage is the margin that the folding sources keep above their saturation
 voltage. Both parts of the stack follow the bias current, the process and the temperature,
 so the split of the supply between the sources and the cascodes follows them too.
