@@ -49,13 +49,14 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MP1 L=6 W=96 nf=1 mult=1 ad="'W *
 C {lab_pin.sym} 20 630 0 0 {name=l19 lab=fold1}
 C {lab_pin.sym} -20 600 0 0 {name=l20 lab=vbp}
 C {lab_pin.sym} 20 570 0 0 {name=l21 lab=vdd}
-C {lab_pin.sym} 20 600 0 0 {name=l22 lab=vdd}
+C {lab_pin.sym} 20 600 0 0 {name=l22 lab=well}
 T {W 96: 0.33 V of vdsat at ff, 85 C, W*L 576 um2 for offset} -60 645 0 0 0.2 0.2 {}
+T {well on the switched well: no junction into vdd at 0 from outputs held at vcm} -60 665 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=MP2 L=6 W=96 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 630 0 0 {name=l23 lab=fold2}
 C {lab_pin.sym} 180 600 0 0 {name=l24 lab=vbp}
 C {lab_pin.sym} 220 570 0 0 {name=l25 lab=vdd}
-C {lab_pin.sym} 220 600 0 0 {name=l26 lab=vdd}
+C {lab_pin.sym} 220 600 0 0 {name=l26 lab=well}
 T {1.2 x tail, no fold collapse in slew} 140 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MC1 L=1 W=60 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 630 0 0 {name=l27 lab=outn}
@@ -115,7 +116,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 200 1200 0 0 {name=MB2 L=6 W=8.85 nf=1 mult=1 ad=
 C {lab_pin.sym} 220 1230 0 0 {name=l63 lab=vbp}
 C {lab_pin.sym} 180 1200 0 0 {name=l64 lab=vbp}
 C {lab_pin.sym} 220 1170 0 0 {name=l65 lab=vdd}
-C {lab_pin.sym} 220 1200 0 0 {name=l66 lab=vdd}
+C {lab_pin.sym} 220 1200 0 0 {name=l66 lab=well}
 T {1/11 of a folding source} 140 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MB3 L=1 W=4 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 0 {name=l67 lab=vcp}
@@ -153,6 +154,12 @@ C {lab_pin.sym} 1180 1200 0 0 {name=l84 lab=vbp}
 C {lab_pin.sym} 1220 1170 0 0 {name=l85 lab=vdd}
 C {lab_pin.sym} 1220 1200 0 0 {name=l86 lab=vdd}
 T {copy of MB2} 1140 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1200 0 0 {name=MB11 L=2 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1230 0 0 {name=l220 lab=vbp}
+C {lab_pin.sym} 1780 1200 0 0 {name=l221 lab=vdd}
+C {lab_pin.sym} 1820 1170 0 0 {name=l222 lab=well}
+C {lab_pin.sym} 1820 1200 0 0 {name=l223 lab=well}
+T {holds vbp at the well while vdd is 0, so the folding sources stay off} 1740 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1200 0 0 {name=MB8 L=6 W=1.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 1170 0 0 {name=l87 lab=vbrefd}
 C {lab_pin.sym} 1380 1200 0 0 {name=l88 lab=vbref}

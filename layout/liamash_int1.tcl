@@ -289,6 +289,7 @@ set ota_n {
 
 # folding sources AABBBBAA with dummies, cmfb switches, bias and the cascode
 # replica stack
+# The folding sources, their diode and its clamp sit on the switched well.
 set ota_p {
     {p 8.85 6 1 {vbref vdd} {vbp} vdd}
     {p 12 0.15 1 {share3 vbref} {phi2b} well}
@@ -297,9 +298,10 @@ set ota_p {
     {p 12 0.15 1 {share4 vctrl} {phi1b} well}
     {p 12 0.15 1 {share1 vcm} {phi2b} well}
     {p 24 6 10 {vdd vdd fold1 vdd fold2 vdd fold2 vdd fold1 vdd vdd}
-        {vdd vbp vbp vbp vbp vbp vbp vbp vbp vdd} vdd}
+        {vdd vbp vbp vbp vbp vbp vbp vbp vbp vdd} well}
     {p 12 0.15 1 {share2 vcm} {phi2b} well}
-    {p 8.85 6 1 {vbp vdd} {vbp} vdd}
+    {p 8.85 6 1 {vbp vdd} {vbp} well}
+    {p 1 2 1 {vbp well} {vdd} well}
     {p 5.3 6 1 {vcr vdd} {vbp} vdd}
     {p 0.5 1 1 {vcp vcr} {vcp} vcr}
     {p 4.425 6 1 {vcn vdd} {vbp} vdd}
