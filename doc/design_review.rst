@@ -29,8 +29,8 @@ test that covers it now, or the pending entry that will.
      - Every StrongARM node is reset, hysteresis <= 5 mV and flash offset sigma <= 3 mV. The tester's
        gain is the difference of the two codes.
      - gain_check row at every corner; comparator bench prints hysteresis and offset; ``make
-       code-extremes`` runs both codes at the 30 mismatch samples (not yet run on the present
-       layout, see the README)
+       code-extremes`` runs both codes and the stage-1 offset at the first mismatch samples
+       (doc/crossed_corners.rst); all 30 samples in the model (pending)
    * - 3
      - About 1.3 s of CPU a whole-core clock puts CI over 30 minutes on 8 cores.
      - serious
@@ -172,4 +172,46 @@ test that covers it now, or the pending entry that will.
      - minor
      - The measured figure and the drive of the gated phases are carried in the budget.
      - supply_current row
-
+   * - 22
+     - Every DAC gate of both stages (20 liamash_tg units) had its pmos well on vdd and one terminal
+       on vrefp or vrefn. With the references up before the supply, each junction was forward
+       biased by up to 1.2 V, and the operating point with the supply at 0 V sent 14.0 mA from the
+       references into vdd at ff_hot (10.4 mA at tt, 7.1 mA at ss_cold). With those wells mended,
+       the folding sources of both amplifiers still returned 8.1 uA (tt) to 43.5 uA (ff_hot) into
+       vdd, because the switches hold the amplifier outputs near vcm while every gate sits at 0 V.
+     - serious
+     - The wells of all 20 DAC gates are on vrefp, which no terminal exceeds in either power-up
+       order. In liamash_ota the folding sources and their diode sit on the amplifier's switched
+       well, and a small pmos holds vbp at that well while vdd is at 0 V, so the folding sources
+       are off (doc/notes/dac-gate-wells.rst, ota-power-down.rst). The powerup bench reads at most
+       0.41 uA into an unpowered pin.
+     - project row powerup_unpowered_current (powerup bench, four operating points, at most 1 uA
+       at every corner); the power-up runs of ``make vcm-well`` in both orders, with the reference
+       and supply currents and the DAC gate junctions (doc/crossed_corners.rst)
+   * - 23
+     - The ota bench stepped v1 to +-0.1 V only, while stage 1 swings +-0.26 V at -3 dBFS and
+       +-0.3 V at full scale. On the extraction at ff, 85 C, 1.62 V the incremental gain between
+       v1 = +0.2 and +0.3 V was 44.0 dB against the 60.0 dB that the bench reported, because the
+       fixed cascode-bias diode left the pmos cascode of the rising output in triode. A 1024-clock
+       record there reads 68.4 dB with HD3 at -69.7 dBc, and at ss_cold near full scale (-1 dBFS)
+       67.2 dB with HD3 at -67.8 dBc.
+     - serious
+     - The pmos cascodes take vcp from a replica stack of a folding source and a cascode, so the
+       split of the supply between them follows the bias current, the process and the
+       temperature. The folding sources (W 96 um) and the cascodes (W 60 um) are wider, because
+       no bias alone mended the former sizes. The bench prints the worst incremental gain at both
+       ends and the centre of +-0.3 V for OTA1 and of +-0.4 V for OTA2
+       (doc/notes/ota-cascode-swing.rst).
+     - ota_dc_gain and the project row ota_dc_gain_ff_low_supply on the swing figure; the ota
+       bench at the six crossed corners (``make crossed``); the two 1024-clock records rerun after
+       the change, outside CI (doc/crossed_corners.rst)
+   * - 24
+     - The specification names nfet_01v8, pfet_01v8 and cap_mim_m3_1 (and res_high_po). The
+       mid-rail gates of both stages and the stage-2 well pair use nfet_01v8_lvt and
+       pfet_01v8_lvt, and only the tools table said so.
+     - minor
+     - Kept, because standard gates near 0.9 V at ss_cold are in weak inversion (21 kohm for a
+       20/10 um gate with its well on vcm, 67 kohm on vdd). With three standard units the +FS/4
+       input was sampled 0.57% FS low at ss_cold, and standard stage-2 gates returned up to 149 uA
+       into vcm in overload at ff_hot. The departure is written down in the README.
+     - the README's section on departures from the specification; the datasheet (pending)

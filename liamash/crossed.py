@@ -54,6 +54,16 @@ VCM_FIGURES = [
 ]
 VCM_RUNS = [("powerup", "power-up"), ("supplyfirst", "supply first"), ("overload", "overload")]
 
+# 1024-clock sine records at the ends of the stage-1 swing: (run folder, corner, setting, what,
+# figures of the same record before the replica cascode bias, on revision af5c072)
+SWING_RECORDS = [
+    ("ff_hot_1v62", "ff_hot", "--at vdd=1.62", "-3 dBFS at ff_hot with the supply at 1.62 V",
+     {"sndr_db": 68.42, "hd3_dbc": -69.67}),
+    ("ss_cold_m1dbfs", "ss_cold", "--at level_dbfs=-1", "-1 dBFS at ss_cold",
+     {"sndr_db": 67.24, "hd3_dbc": -67.79}),
+]
+SWING_BEFORE_REVISION = "af5c072"
+
 MISMATCH_ROWS = [("stage1_threshold_sigma", "stage-1", "tt_stage1_1_sample_"),
                  ("flash_threshold_sigma", "flash (taps 16 and 8)", "tt_sample_")]
 SAMPLES = 30
@@ -374,8 +384,43 @@ def codes_section(runs, samples, problems):
     )
 
 
+def records_section(runs, problems):
+    table = []
+    for folder, corner, setting, what, before in SWING_RECORDS:
+        path = os.path.join(runs, folder)
+        exit_status(path, problems)
+        logs = os.path.join(path, "spec", "sine")
+        names = sorted(os.listdir(logs)) if os.path.isdir(logs) else []
+        figures = read_run(os.path.join(logs, names[0])) if len(names) == 1 else {}
+        if len(names) != 1:
+            problems.append(f"{logs}: not exactly one run")
+        cells = []
+        for key in ("sndr_db", "hd3_dbc"):
+            values = figures.get(key, [])
+            if len(values) != 1:
+                problems.append(f"{folder}: no single {key}")
+                cells.append("missing")
+            else:
+                cells.append(f"{values[0]:.2f}")
+        table.append([what, f"``signoff sim signoff/liamash.toml sine --corner {corner} {setting}``",
+                      f"{before['sndr_db']:.2f}", f"{before['hd3_dbc']:.2f}", *cells])
+    return section(
+        "Sine records at the ends of the swing",
+        "The sine bench records 1024 clocks of the whole core with its logic, liamash_int1 from its "
+        "extraction, at two settings where the amplifiers swing near the ends of their headroom. "
+        f"The figures before the replica cascode bias come from the same commands on revision "
+        f"{SWING_BEFORE_REVISION}. One record of this loop scatters by about 1.5 dB in SNDR, and its "
+        "in-band HD3 near -75 dBc is mostly quantization noise, so the ota bench's gain over the "
+        "swing is the figure that judges the amplifiers.",
+        list_table(["Record", "Command", "SNDR before (dB)", "HD3 before (dBc)", "SNDR (dB)",
+                    "HD3 (dBc)"], table),
+        f"Made by ``make swing-records`` on {revision()}, from the logs in ``{runs}``.",
+    )
+
+
 SECTIONS = {"crossed": "Crossed corners", "vcm-well": "Current into vcm",
-            "mismatch": "Comparator threshold mismatch", "codes": "Test codes at mismatch samples"}
+            "mismatch": "Comparator threshold mismatch", "codes": "Test codes at mismatch samples",
+            "records": "Sine records at the ends of the swing"}
 
 
 def read_sections(path):
@@ -409,6 +454,8 @@ def main(argv=None):
         text = crossed_section(args.runs, args.corners.split(","), problems)
     elif args.part == "vcm-well":
         text = vcm_section(args.runs, problems)
+    elif args.part == "records":
+        text = records_section(args.runs, problems)
     elif args.part == "codes":
         if args.samples < 1:
             parser.error("codes needs --samples")

@@ -3,7 +3,7 @@ CROSSED_CORNERS := ss_85c_1v62,ss_m40c_1v98,ff_85c_1v62,ff_m40c_1v98,ss_m40c_1v6
 CROSSED_BENCHES := ota settle sample comparator bias clockgen
 CROSSED_JOBS ?= 2
 
-.PHONY: crossed vcm-well comparator-mismatch code-extremes
+.PHONY: crossed vcm-well comparator-mismatch code-extremes swing-records
 
 # A bench that fails keeps its folder and exit status, and the table
 # script then fails the target on its missing figures.
@@ -42,3 +42,18 @@ code-extremes: netlists layout logic-vvp
 		--out build/code-extremes/testmode; \
 		status=$$?; mkdir -p build/code-extremes/testmode; echo $$status > build/code-extremes/testmode/exit_status
 	$(PYTHON) -m liamash.crossed codes --runs build/code-extremes --samples $(CODE_SAMPLES)
+
+# The two 1024-clock sine records at the ends of the stage-1 swing, side by side.
+SWING_RUNS := build/swing-records
+
+swing-records: netlists layout logic-vvp
+	@mkdir -p $(SWING_RUNS)
+	@(signoff sim signoff/liamash.toml sine --corner ff_hot --at vdd=1.62 --out $(SWING_RUNS)/ff_hot_1v62 \
+		>$(SWING_RUNS)/ff_hot_1v62.log 2>&1; echo $$? >$(SWING_RUNS)/ff_hot_1v62.status) & \
+	(signoff sim signoff/liamash.toml sine --corner ss_cold --at level_dbfs=-1 --out $(SWING_RUNS)/ss_cold_m1dbfs \
+		>$(SWING_RUNS)/ss_cold_m1dbfs.log 2>&1; echo $$? >$(SWING_RUNS)/ss_cold_m1dbfs.status) & \
+	wait
+	@for run in ff_hot_1v62 ss_cold_m1dbfs; do \
+		mkdir -p $(SWING_RUNS)/$$run; cp $(SWING_RUNS)/$$run.status $(SWING_RUNS)/$$run/exit_status; \
+	done
+	$(PYTHON) -m liamash.crossed records --runs $(SWING_RUNS)

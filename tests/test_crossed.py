@@ -163,3 +163,39 @@ def test_vcm_table_fails_on_a_garbled_figure(tmp_path):
     document = tmp_path / "crossed.rst"
     with pytest.raises(SystemExit):
         crossed.main(["vcm-well", "--runs", str(runs), "--document", str(document)])
+
+
+def write_records(runs, figures):
+    for (folder, corner, _, _, _), values in zip(crossed.SWING_RECORDS, figures):
+        run = runs / folder / "spec" / "sine" / f"{corner}_run"
+        run.mkdir(parents=True)
+        (run / "post.log").write_text("".join(f"{key} = {value}\n" for key, value in values.items()))
+        (runs / folder / "exit_status").write_text("0\n")
+
+
+def test_records_table_reads_each_record(tmp_path):
+    runs = tmp_path / "runs"
+    write_records(runs, [{"sndr_db": 70.1, "hd3_dbc": -74.2}, {"sndr_db": 71.3, "hd3_dbc": -76.0}])
+    document = tmp_path / "crossed.rst"
+    crossed.main(["records", "--runs", str(runs), "--document", str(document)])
+    text = document.read_text()
+    assert "70.10" in text and "-74.20" in text and "71.30" in text and "-76.00" in text
+    assert "68.42" in text and "-67.79" in text
+    assert text.index("70.10") < text.index("71.30")
+
+
+def test_records_table_fails_on_a_missing_figure(tmp_path):
+    runs = tmp_path / "runs"
+    write_records(runs, [{"sndr_db": 70.1, "hd3_dbc": -74.2}, {"sndr_db": 71.3}])
+    document = tmp_path / "crossed.rst"
+    with pytest.raises(SystemExit):
+        crossed.main(["records", "--runs", str(runs), "--document", str(document)])
+    assert "missing" in document.read_text()
+
+
+def test_records_table_fails_on_a_failed_run(tmp_path):
+    runs = tmp_path / "runs"
+    write_records(runs, [{"sndr_db": 70.1, "hd3_dbc": -74.2}, {"sndr_db": 71.3, "hd3_dbc": -76.0}])
+    (runs / crossed.SWING_RECORDS[0][0] / "exit_status").write_text("1\n")
+    with pytest.raises(SystemExit):
+        crossed.main(["records", "--runs", str(runs), "--document", str(tmp_path / "crossed.rst")])

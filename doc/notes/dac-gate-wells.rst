@@ -74,14 +74,14 @@ The current between powered pins flows while vdd is at 0 V, when every pmos gate
 every pmos switch conducts. The DAC gates then join vrefp to vrefn through each top plate, and
 the mid-rail gates join the plates to vcm and the pins. It is reported, not bounded.
 
-The row still fails at tt and ff_hot. What remains flows through liamash_ota, not through a DAC
-gate. While vdd is at 0 V the common-mode switches hold each amplifier output near vcm, the pmos
-cascodes pass that level to the fold nodes, and the drains of the fold sources MP1 and MP2
+The row still failed at tt and ff_hot. What remained flowed through liamash_ota, not through a
+DAC gate. While vdd is at 0 V the common-mode switches hold each amplifier output near vcm, the
+pmos cascodes pass that level to the fold nodes, and the drains of the folding sources MP1 and MP2
 (pfet_01v8 64/6 um, wells on vdd) forward bias into the supply. Split by device at ff_hot
-(schematic), MP1 and MP2 each carry 13.5 uA of junction current in OTA1 and 12.5 uA in OTA2. A
+(schematic), MP1 and MP2 each carried 13.5 uA of junction current in OTA1 and 12.5 uA in OTA2. A
 scratch copy with the wells of MP1 and MP2 on the amplifier's own switched well read 2.8 uA into
-vdd, the rest being channel current of the same devices with their gates at 0 V. That change
-belongs to the amplifier cell, and the row stands in the pending list until it is made.
+vdd, the rest being channel current of the same devices with their gates at 0 V. The note on the
+amplifier current into an unpowered supply gives the change to the amplifier cell that mends it.
 
 In the vcmwell bench (``make vcm-well``, schematic, revision 5335f60) the DAC gate junctions now
 read at most 0.0136 uA at ff_hot, and the reference and supply currents at power-up are:
@@ -103,4 +103,4 @@ powered pins described above, and it ends once the supply passes about 0.9 V.
 
 The settle bench on the extraction (``signoff run signoff/liamash_int1.toml``) reads a settling
 error of 0.036 % with the new wells, and that configuration ends SIGNOFF PASS. The loop copies of
-the DAC gates in benches/ota.sp keep their wells on vdd.
+the DAC gates in benches/ota.sp have their wells on vrefp as well.
