@@ -176,10 +176,11 @@ targets run outside CI, and their results are recorded in the files named:
 | `make layout` | the Magic script of liamash_int1, into build/layout/liamash_int1.gds | |
 | `make layout-png` | the picture of the layout | doc/liamash_int1_layout.png |
 | `make crossed` | ota, settle, sample, comparator, bias and clockgen at six crossed corners | doc/crossed_corners.rst |
-| `make vcm-well` | power-up and overload of the whole core at ss_cold and ff_hot, current into vcm | doc/crossed_corners.rst |
+| `make vcm-well` | power-up with the references first and with the supply first, and overload, of the whole core at ss_cold and ff_hot: currents of vcm, vrefp, vrefn and vdd and of the wells | doc/crossed_corners.rst |
 | `make comparator-mismatch` | 30 fixed-seed samples of the stage-1 and flash thresholds at tt | doc/crossed_corners.rst |
 | `make zero-code` | the testmode record with tm = 01, whose code is ideally 0 | this file |
-| `make code-extremes` | both test codes at the 30 mismatch samples at tt, and the samples of most negative and most positive zero code | doc/crossed_corners.rst |
+| `make code-extremes` | the stage-1 offset and both test codes at the first `CODE_SAMPLES` (4) mismatch samples at tt, naming the samples of most negative and most positive offset among them | doc/crossed_corners.rst |
+| `make swing-records` | 1024-clock sine records at -3 dBFS at ff_hot with 1.62 V and at -1 dBFS at ss_cold | doc/crossed_corners.rst |
 
 ## Tools
 
