@@ -78,14 +78,15 @@ common-mode feedback divider).
 Results
 -------
 
-All figures below are from the ota bench on the extraction of the drawn integrator. The
-locked corners were run with ``signoff sim corners/crossed.toml ota --corner
-tt,ss_cold,ff_hot -j 3``, which holds the same three corners and runs each once, and the
-crossed corners with ``signoff sim corners/crossed.toml ota --corner
-ss_85c_1v62,ss_m40c_1v98,ff_85c_1v62,ff_m40c_1v98,ss_m40c_1v62_rc_low,ff_85c_1v98_rc_high
--j 3 --out build/crossed/ota``. The crossing ff_85c_1v62 is ff_hot at 1.62 V. Stage 2 is
-always simulated from its schematic. The phase margin is the worse of both amplifiers and
-both phases, and it is set by OTA1 at every corner.
+All figures below are from the ota bench on the extraction of the drawn integrator, on
+revision 39ec4a0, which also holds the folding sources on the switched well of the amplifier
+(see the note on the amplifier current into an unpowered supply). The locked corners and the
+crossing at 1.62 V were run with ``signoff sim signoff/liamash.toml ota``, which runs each row
+at its corners, and the crossed corners with ``signoff sim corners/crossed.toml ota --corner
+ss_85c_1v62,ss_m40c_1v98,ff_85c_1v62,ff_m40c_1v98,ss_m40c_1v62_rc_low,ff_85c_1v98_rc_high -j 3
+--out build/crossed/ota``, the ota part of ``make crossed``. Stage 2 is always simulated from its
+schematic. The phase margin is the worse of both amplifiers and both phases, and it is set by
+OTA1 at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -98,84 +99,85 @@ both phases, and it is set by OTA1 at every corner.
      - gm (uS)
      - Tail (uA)
    * - ``tt``
-     - 75.9 / 69.2 / 77.3
-     - 70.2 / 70.8 / 70.2
+     - 75.7 / 69.3 / 77.1
+     - 70.0 / 70.7 / 70.0
      - 64.9
-     - 82.7
+     - 82.6
      - 372
      - 37.8
    * - ``ss_cold``
-     - 70.4 / 66.0 / 75.6
-     - 69.0 / 69.6 / 69.0
-     - 62.8
-     - 79.6
+     - 71.0 / 65.8 / 77.3
+     - 68.9 / 69.6 / 69.0
+     - 62.9
+     - 79.7
      - 339
-     - 28.4
+     - 28.5
    * - ``ff_hot``
-     - 68.5 / 67.6 / 66.5
-     - 68.3 / 70.1 / 68.2
+     - 68.7 / 67.9 / 66.7
+     - 68.4 / 70.1 / 68.4
      - 66.5
-     - 83.9
+     - 84.8
      - 416
      - 49.9
-   * - ``ff_85c_1v62``
-     - 57.2 / 63.5 / 60.5
-     - 64.5 / 67.5 / 64.4
+   * - ``ff_85c_1v62`` (ff_hot at 1.62 V)
+     - 56.5 / 63.4 / 60.2
+     - 64.2 / 67.3 / 64.1
      - 65.6
-     - 84.5
+     - 85.2
      - 413
      - 49.5
    * - ``ss_85c_1v62``
-     - 66.0 / 66.7 / 67.9
-     - 67.3 / 69.3 / 67.3
+     - 65.7 / 66.6 / 67.9
+     - 67.0 / 69.1 / 66.9
      - 67.7
-     - 81.1
+     - 81.6
      - 326
      - 37.6
    * - ``ss_m40c_1v98``
-     - 85.4 / 69.9 / 88.7
-     - 71.0 / 71.3 / 71.0
+     - 84.4 / 69.7 / 87.8
+     - 70.9 / 71.1 / 70.9
      - 63.2
-     - 80.8
+     - 80.2
      - 341
-     - 28.7
+     - 28.8
    * - ``ff_m40c_1v98``
-     - 77.2 / 69.5 / 78.3
-     - 70.1 / 70.4 / 70.1
+     - 76.8 / 69.7 / 77.8
+     - 70.0 / 70.4 / 70.0
      - 61.9
-     - 83.8
+     - 83.6
      - 423
      - 36.9
    * - ``ss_m40c_1v62_rc_low``
      - 69.8 / 67.4 / 73.7
-     - 70.2 / 71.3 / 70.2
+     - 70.1 / 71.2 / 70.1
      - 61.9
-     - 81.3
+     - 81.9
      - 505
      - 45.8
    * - ``ff_85c_1v98_rc_high``
-     - 73.1 / 66.6 / 73.6
+     - 72.9 / 66.6 / 73.4
      - 67.9 / 68.5 / 67.9
      - 67.5
-     - 80.6
+     - 81.0
      - 273
      - 30.7
 
-OTA1 keeps at least 66 dB over ±0.3 V at the locked corners and at every crossing but
-ff_85c_1v62, where it reads 57.2 dB at the high end (44.0 dB before). That is above the
-56 dB of the specification but short of 62 dB. The high end reads 3.3 dB below the low end,
-which points to an output common mode above vcm on the extraction, as the note on amplifier
-gain at ff, 85 C and 1.62 V found. That offset was not traced further. OTA2 keeps at least
-64.4 dB over ±0.4 V.
+OTA1 keeps at least 65.7 dB over +-0.3 V at the locked corners and at every crossing but
+ff_85c_1v62, where it reads 56.5 dB at the high end (44.0 dB before). That meets the 56 dB of
+the specification by 0.5 dB and misses the 62 dB aimed for. Before the folding sources moved to
+the switched well the same corner read 57.2 dB, and on the schematic it reads 62.8, 66.9 and
+62.7 dB (``signoff sim signoff/liamash.toml ota --corner ff_hot --at vdd=1.62 --schematic``).
+The high end reads 3.7 dB below the low end on the extraction, which points to an output common
+mode above vcm, as the note on amplifier gain at ff, 85 C and 1.62 V found. That offset was not
+traced further. OTA2 keeps at least 64.1 dB over +-0.4 V.
 
 The wider folding sources and cascodes cost phase margin at the fast cold corner and with low
 passives: 61.9 degrees at ff_m40c_1v98 and ss_m40c_1v62_rc_low, against 68.9 and 66.5 degrees
-in the note on amplifier gain at ff, 85 C and 1.62 V. The bench's lone copy of OTA1, which is
-simulated from its schematic in every run, drew 145.0 uA with its local bias at ff_hot with
-1.62 V before (``signoff sim signoff/liamash.toml ota --corner ff_hot --at vdd=1.62
---schematic``) and draws 148.7 uA now at ff_85c_1v62, since the folding sources no longer
-lose current in triode. The supply-current bench of the whole core was not run.
+in the note on amplifier gain at ff, 85 C and 1.62 V. The bench's lone copy of OTA1 draws
+114.3 uA with its local bias at tt and 148.7 uA at ff_hot with 1.62 V, against 145.0 uA there
+before (``signoff sim signoff/liamash.toml ota --corner ff_hot --at vdd=1.62 --schematic``),
+since the folding sources no longer lose current in triode. The whole core draws 256.7 uA at tt
+(``signoff sim signoff/liamash.toml idd --corner tt``).
 
 The integrator sign-off (``signoff run signoff/liamash_int1.toml``) passes DRC, LVS and
-extraction, and its settling error on the extraction is 0.022% at tt and ss_cold and 0.015%
-at ff_hot against 0.1%.
+extraction, and its settling error on the extraction is at most 0.028% against 0.1%.
