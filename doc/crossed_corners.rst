@@ -256,164 +256,164 @@ into the well.
      - overload, ``ff_hot``
    * - mean current drawn from the vcm source
      - uA
-     - -37.4
-     - -20.8
+     - -40.9
+     - -21.5
      - 16.5
      - 15.7
-     - 1.08
-     - -0.0232
+     - -1.43
+     - -0.157
    * - peak current drawn from the vcm source
      - uA
-     - 95.5
-     - 185
-     - 180
-     - 225
-     - 89.6
-     - 66.4
+     - 101
+     - 190
+     - 151
+     - 228
+     - 66.1
+     - 64.9
    * - peak current returned into the vcm source
      - uA
      - 489
-     - 369
-     - 145
-     - 372
-     - 22.4
-     - 31.3
+     - 371
+     - 47.4
+     - 380
+     - 93
+     - 31.4
    * - largest one-clock mean returned into the vcm source
      - uA
-     - 469
-     - 356
+     - 470
+     - 363
      - 2.52
-     - 18.3
-     - -0.443
-     - 0.425
+     - 17.1
+     - 3.81
+     - 0.441
    * - peak current drawn from the vrefp source
      - uA
      - 793
-     - 2334
-     - 227
-     - 249
-     - 114
-     - 133
+     - 2332
+     - 216
+     - 254
+     - 134
+     - 88.1
    * - largest one-clock mean drawn from the vrefp source
      - uA
      - 743
      - 2211
+     - 131
      - 132
-     - 132
-     - 9.2
-     - 9.26
+     - 9.24
+     - 8.45
    * - peak current returned into the vrefp source
      - uA
-     - 14.9
-     - 18.4
-     - 30.5
-     - 39.7
-     - 14.2
-     - 13.8
+     - 14.8
+     - 18
+     - 30.6
+     - 39
+     - 14.7
+     - 13.9
    * - peak current drawn from the vrefn source
      - uA
-     - 18.5
-     - 50
-     - 123
-     - 143
-     - 15.7
-     - 51.2
+     - 16.4
+     - 56.5
+     - 136
+     - 142
+     - 21.1
+     - 51.5
    * - peak current returned into the vrefn source
      - uA
      - 223
-     - 1939
-     - 139
-     - 170
-     - 186
-     - 207
+     - 1941
+     - 138
+     - 169
+     - 133
+     - 154
    * - peak current returned into the vdd source
      - uA
-     - 129
-     - 235
-     - 68.2
-     - 228
-     - -42
-     - 193
+     - 186
+     - 276
+     - 76.8
+     - 237
+     - 27.9
+     - 143
    * - largest one-clock mean returned into the vdd source
      - uA
-     - -0.966
-     - 26.5
-     - -0.864
-     - -1.55
-     - -152
-     - -307
+     - -1.15
+     - -2.29
+     - -1.03
+     - -1.7
+     - -144
+     - -312
    * - mean current of all mid-rail wells
      - uA
-     - -4.14e-05
-     - -6.47e-05
-     - -4.95e-05
+     - 0.0013
+     - 0.000198
+     - -5.09e-05
      - -0.000199
-     - -4.67e-05
-     - -8.5e-05
+     - 0.000717
+     - -8.57e-05
    * - peak current of all mid-rail wells
      - uA
-     - -1.2e-05
-     - 0.167
-     - -4.95e-05
+     - 0.348
+     - 0.979
+     - -5.09e-05
      - -0.000199
-     - -3.4e-05
-     - 0.00114
+     - 0.0373
+     - 0.00121
    * - peak well current, stage-1 switches
      - uA
-     - -2.54e-06
-     - 0.167
-     - -5.98e-06
+     - -1.3e-06
+     - 0.979
+     - -5.99e-06
      - -1.51e-05
-     - -5.26e-06
-     - 0.0013
+     - -5.3e-06
+     - 0.00139
    * - peak well current, stage-2 switches
      - uA
-     - 1.21e-06
-     - 0.000724
+     - 1.22e-06
+     - 0.000727
      - -2.3e-05
      - -4.19e-05
-     - -1.2e-05
-     - -3.09e-05
+     - -1.22e-05
+     - -3.08e-05
    * - peak well current, OTA1 CMFB switches
      - uA
-     - -4.11e-06
-     - 9.82e-05
-     - -1.02e-05
-     - -7.08e-05
-     - -7.79e-06
-     - -5.3e-05
+     - 0.00743
+     - -3.4e-05
+     - -1.09e-05
+     - -7.07e-05
+     - 0.000737
+     - -6.88e-05
    * - peak well current, OTA2 CMFB switches
      - uA
-     - -4.12e-06
-     - 0.0425
-     - -1.03e-05
+     - 0.341
+     - -3.4e-05
+     - -1.1e-05
      - -7.16e-05
-     - -8.15e-06
-     - 0.000298
+     - 0.0368
+     - -5.39e-05
    * - peak well current, DAC reference gates of both stages
      - uA
-     - -8.56e-06
-     - 0.00377
+     - -8.45e-06
+     - 0.00548
      - -1.2e-05
-     - -7.1e-05
-     - -8.91e-06
-     - 0.0136
+     - -7.02e-05
+     - -9.67e-06
+     - 0.0248
    * - highest stage-1 output
      - V
-     - 1.51
+     - 1.68
      - 1.95
-     - 1.25
-     - 1.54
-     - 1.64
-     - 1.86
+     - 1.19
+     - 1.47
+     - 1.65
+     - 1.89
    * - highest stage-2 output
      - V
-     - 1.65
-     - 2.11
-     - 1.54
      - 1.8
-     - 1.79
-     - 2.09
+     - 2.05
+     - 1.47
+     - 1.73
+     - 1.77
+     - 2.11
 
 The gates whose wells carry more than 0.1 uA at their peak in any run are listed below.
 
@@ -423,8 +423,17 @@ The gates whose wells carry more than 0.1 uA at their peak in any run are listed
    * - Gate
      - Peak at ``ss_cold`` (uA)
      - Peak at ``ff_hot`` (uA)
+   * - ``xcore.xint1.xsumn``
+     - below 0.1
+     - 0.619
+   * - ``xcore.xint1.xsump``
+     - below 0.1
+     - 0.36
+   * - ``xcore.xint2.xota.xmw10``
+     - 0.338
+     - below 0.1
 
-Made by ``make vcm-well`` on revision 5335f60, from the logs in
+Made by ``make vcm-well`` on revision 86bcea0, from the logs in
 ``build/vcm-well/spec/vcmwell/CORNER``.
 
 Comparator threshold mismatch
@@ -465,5 +474,10 @@ Made by ``make comparator-mismatch`` on revision 39d69ed with uncommitted change
 
 Test codes at mismatch samples
 ------------------------------
+
+Not run yet.
+
+Sine records at the ends of the swing
+-------------------------------------
 
 Not run yet.

@@ -85,7 +85,7 @@ row on the extraction at every corner.
 | run | result |
 |---|---|
 | `make crossed`, six crossed corners (revision bd1073d) | every figure meets its bound. The lowest DC gain is 60.0 dB at ff, 85 C, 1.62 V, the largest settling error 0.046% at the same corner, and the sampled input error 0.18 to 0.32% FS (0.32 at ff, -40 C, 1.98 V); doc/crossed_corners.rst |
-| `make vcm-well`, liamash_int1 as its schematic because the deck reads device currents (revision 318e2f9 with the bench's one-variable change of 835ed7a; same figures as on 3a5ffc1) | no mid-rail well carries more than 0.18 uA at its peak at ss_cold or ff_hot; in overload the mean current into vcm is 1.15 uA (ss_cold) and 0.05 uA (ff_hot). While the supply ramps, the gates conduct from vrefp into vcm with up to 368 uA in one clock |
+| `make vcm-well`, liamash_int1 as its schematic because the deck reads device currents (revision 86bcea0) | no mid-rail or DAC gate well carries more than 0.98 uA at its peak at ss_cold or ff_hot, in either power-up order or in overload. No clock returns a net current into vdd while the supply ramps (the largest one-clock mean is 1.15 uA drawn, in both orders), against 8.7 mA with the DAC gate wells on vdd. While the supply ramps with the references up, the switches conduct between the powered pins: up to 2.2 mA in one clock from vrefp and 470 uA into vcm at ss_cold |
 | `make comparator-mismatch`, 30 samples at tt, schematic comparators and ladder (revision 39d69ed with uncommitted changes) | stage-1 threshold sigma 1.74 mV, flash 1.89 mV (plan: 3 mV) |
 | `make code-extremes`, both codes at mismatch samples 1 to 7 at tt (revision 3a5ffc1, before the summing gates of the drawn integrator moved outside) | gain codes 188 to 194 (-2.1% to +1.0%), zero codes -2 to 4, tester's gain 0.979 to 1.010. The same seeds gave +0.31 to +3.30 mV in the offset deck, and the zero codes did not follow those offsets one for one (sample 5: 0.64 mV, zero code 4). The target now runs both codes at all 30 samples and names the zero-code extremes, but that run has not been made on the present layout: it was stopped twice, once 12 and once 8 of its 60 runs had started, to leave the machine to CI |
 
@@ -109,17 +109,17 @@ sample_input_error_ff_cold, took 4004 s with the same figures. Both are over the
 
 | cell | form | contents |
 |---|---|---|
-| liamash_ota | xschem | folded cascode, NMOS input pair (W 60 L 1.65), switched-capacitor CMFB with a cascoded replica of the sinks, its switch wells held at the higher of vdd and vcm; every current mirrors ibias |
+| liamash_ota | xschem | folded cascode, NMOS input pair (W 60 L 1.65), pmos cascodes biased from a replica stack of a folding source and a cascode, switched-capacitor CMFB with a cascoded replica of the sinks; the CMFB switches and the folding sources on a well held at the higher of vdd and vcm, with vbp clamped to that well while vdd is at 0; every current mirrors ibias |
 | liamash_tg | xschem | transmission gate |
 | liamash_dacdrv | xschem | routes one DAC element to vrefp or vrefn during phi2d |
 | liamash_comparator | xschem | StrongARM with a signal and a reference pair, reset on every node, SR latch |
 | liamash_clockgen | xschem | non-overlapping two-phase generator with delayed phases and the comparator clock |
 | liamash_bias | xschem | self-biased cascode constant-gm bias on res_high_po, with start-up |
 | liamash_ladder | xschem | 24 res_high_po units from vrefn to vrefp, MIM on the flash and +FS/4 taps |
-| liamash_int1 | SPICE, drawn | stage 1: OTA1, Cs1 = 250 fF, Ci1 = 1 pF, DAC switches, and the input selection as the sampling gates (pins, vcm, +FS/4 taps); every mid-rail gate is one gate of low-threshold devices with its well on vrefp; drawn by layout/liamash_int1.tcl in Magic |
-| liamash_int2 | SPICE | stage 2: OTA2 at two thirds of the bias, Ca, Cb, Cc, Ci2 on 41.7 fF units, mid-rail gates of low-threshold devices on a well that follows vdd |
+| liamash_int1 | SPICE, drawn | stage 1: OTA1, Cs1 = 250 fF, Ci1 = 1 pF, DAC switches, and the input selection as the sampling gates (pins, vcm, +FS/4 taps); every mid-rail gate is one gate of low-threshold devices, and every gate (DAC gates too) has its well on vrefp; drawn by layout/liamash_int1.tcl in Magic |
+| liamash_int2 | SPICE | stage 2: OTA2 at two thirds of the bias, Ca, Cb, Cc, Ci2 on 41.7 fF units, mid-rail gates of low-threshold devices on a well that follows vdd, DAC gates with their wells on vrefp |
 | liamash_phase_gate | SPICE | a gated copy of phi1d and its complement for each sampling gate, and the select inverters |
-| liamash_core | SPICE | both integrators, four comparators, ladder, clock generator, bias, select gating |
+| liamash_core | SPICE | both integrators, four comparators, ladder, clock generator, bias, select gating; its first instances are those of the offset bench, so a mismatch sample draws the same stage-1 devices in both (doc/notes/mismatch-draw-order.rst) |
 | liamash_logic | SystemVerilog | tm synchronizer, test-mode sequence, recombination, selects, registered streams |
 | liamash_logic_io | SPICE | the logic in ngspice through d_cosim and Icarus, each output through two inverters |
 
