@@ -475,7 +475,53 @@ Made by ``make comparator-mismatch`` on revision 39d69ed with uncommitted change
 Test codes at mismatch samples
 ------------------------------
 
-Not run yet.
+The offset bench and the testmode bench run at the first 4 fixed-seed mismatch samples at ``tt``,
+because signoff runs samples from the first. The testmode bench runs the whole core with its logic
+once for the gain code (tm = 10, +FS/4 selected) and once for the zero code (tm = 01, vcm selected).
+The first instances of liamash_core are those of the offset bench in the same order, so a sample
+gives the devices of stage 1 the same mismatch in both benches, and the offset (mV) is that of the
+offset bench. The tester's gain is the gain code less the zero code, over 192. The gain error is
+judged against +-4% and the zero code against +-8 codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Offset (mV)
+     - Gain code
+     - Gain error (%)
+     - Zero code
+     - Tester's gain
+   * - 1
+     - 1.09
+     - 192
+     - 0
+     - 2
+     - 0.990
+   * - 2
+     - 1.40
+     - 192
+     - 0
+     - 0
+     - 1.000
+   * - 3
+     - 1.03
+     - 194
+     - 1.04
+     - 2
+     - 1.000
+   * - 4
+     - 1.01
+     - 192
+     - 0
+     - 0
+     - 1.000
+
+The most negative offset is 1.01 mV, at sample 4, with a gain code of 192, a zero code of 0 and a
+tester's gain of 1.000. The most positive offset is 1.40 mV, at sample 2, with a gain code of 192, a
+zero code of 0 and a tester's gain of 1.000.
+
+Made by ``make code-extremes`` on revision 2b0f225, from the logs in ``build/code-extremes``.
 
 Sine records at the ends of the swing
 -------------------------------------

@@ -87,7 +87,7 @@ row on the extraction at every corner.
 | `make crossed`, six crossed corners (revision bd1073d) | every figure meets its bound. The lowest DC gain is 60.0 dB at ff, 85 C, 1.62 V, the largest settling error 0.046% at the same corner, and the sampled input error 0.18 to 0.32% FS (0.32 at ff, -40 C, 1.98 V); doc/crossed_corners.rst |
 | `make vcm-well`, liamash_int1 as its schematic because the deck reads device currents (revision 86bcea0) | no mid-rail or DAC gate well carries more than 0.98 uA at its peak at ss_cold or ff_hot, in either power-up order or in overload. In both orders every one-clock mean of the vdd current is drawn from the supply, where the DAC gate wells on vdd returned up to 8.7 mA in one clock at ff_hot. While the supply ramps with the references up, the switches conduct between the powered pins: up to 2.2 mA in one clock from vrefp at ff_hot, and up to 470 uA into vcm at ss_cold |
 | `make comparator-mismatch`, 30 samples at tt, schematic comparators and ladder (revision 39d69ed with uncommitted changes) | stage-1 threshold sigma 1.74 mV, flash 1.89 mV (plan: 3 mV) |
-| `make code-extremes`, both codes at mismatch samples 1 to 7 at tt (revision 3a5ffc1, before the summing gates of the drawn integrator moved outside) | gain codes 188 to 194 (-2.1% to +1.0%), zero codes -2 to 4, tester's gain 0.979 to 1.010. The same seeds gave +0.31 to +3.30 mV in the offset deck, and the zero codes did not follow those offsets one for one (sample 5: 0.64 mV, zero code 4). The target now runs both codes at all 30 samples and names the zero-code extremes, but that run has not been made on the present layout: it was stopped twice, once 12 and once 8 of its 60 runs had started, to leave the machine to CI |
+| `make code-extremes`, the stage-1 offset and both codes at mismatch samples 1 to 4 at tt (revision 2b0f225) | gain codes 192 to 194 (0 to +1.04%), zero codes 0 to 2, tester's gain 0.990 to 1.000, at stage-1 offsets of 1.01 to 1.40 mV. The core's first instances now repeat those of the offset bench, so a sample gives stage 1 the same devices in both benches (doc/notes/mismatch-draw-order.rst). signoff runs samples from the first only, and these four span a narrow range of offset: reaching the extremes of the 30 samples would take about twice as many testmode records as the index of the farther one |
 
 ### CPU and CI time
 
