@@ -118,19 +118,19 @@ C {lab_pin.sym} 180 1200 0 0 {name=l64 lab=vbp}
 C {lab_pin.sym} 220 1170 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 220 1200 0 0 {name=l66 lab=well}
 T {1/11 of a folding source} 140 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MB3 L=1 W=4 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MB3 L=1 W=8 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 0 {name=l67 lab=vcp}
 C {lab_pin.sym} 380 1200 0 0 {name=l68 lab=ibias}
 C {lab_pin.sym} 420 1230 0 0 {name=l69 lab=vss}
 C {lab_pin.sym} 420 1200 0 0 {name=l70 lab=vss}
-T {half of MB0} 340 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=MB4 L=1 W=0.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {copy of MB0: the replica stack at ibias keeps vcp stiff} 340 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=MB4 L=1 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1230 0 0 {name=l71 lab=vcp}
 C {lab_pin.sym} 580 1200 0 0 {name=l72 lab=vcp}
 C {lab_pin.sym} 620 1170 0 0 {name=l73 lab=vcr}
 C {lab_pin.sym} 620 1200 0 0 {name=l74 lab=vcr}
 T {replica of MC1 at about 9 x its density: its extra vsg is the margin of MP1} 540 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1500 0 0 {name=MB10 L=6 W=5.3 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1500 0 0 {name=MB10 L=6 W=10.6 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1530 0 0 {name=l212 lab=vcr}
 C {lab_pin.sym} 780 1500 0 0 {name=l213 lab=vbp}
 C {lab_pin.sym} 820 1470 0 0 {name=l214 lab=vdd}
@@ -285,17 +285,18 @@ C {lab_pin.sym} 1420 2430 0 0 {name=l169 lab=share4}
 C {lab_pin.sym} 1380 2400 0 0 {name=l170 lab=phi1b}
 C {lab_pin.sym} 1420 2370 0 0 {name=l171 lab=vctrl}
 C {lab_pin.sym} 1420 2400 0 0 {name=l172 lab=well}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 2100 0 0 {name=MV1 L=0.5 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 2100 0 0 {name=MV1 L=0.5 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 2130 0 0 {name=l204 lab=well}
 C {lab_pin.sym} 1580 2100 0 0 {name=l205 lab=vcm}
 C {lab_pin.sym} 1620 2070 0 0 {name=l206 lab=vdd}
 C {lab_pin.sym} 1620 2100 0 0 {name=l207 lab=well}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 2400 0 0 {name=MV2 L=0.5 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 2400 0 0 {name=MV2 L=0.5 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 2430 0 0 {name=l208 lab=well}
 C {lab_pin.sym} 1580 2400 0 0 {name=l209 lab=vdd}
 C {lab_pin.sym} 1620 2370 0 0 {name=l210 lab=vcm}
 C {lab_pin.sym} 1620 2400 0 0 {name=l211 lab=well}
 T {switch wells on the higher of vdd and vcm, so vcm ahead of the supply finds no junction} 1540 2145 0 0 0.2 0.2 {}
+T {low threshold: a standard pmos has 0.72 V against about 0.95 V of threshold at ss_cold} 1540 2165 0 0 0.2 0.2 {}
 C {capa.sym} 0 2700 0 0 {name=C11 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 0 2670 0 0 {name=l173 lab=share1}
 C {lab_pin.sym} 0 2730 0 0 {name=l174 lab=vss}

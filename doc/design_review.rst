@@ -208,10 +208,12 @@ test that covers it now, or the pending entry that will.
    * - 24
      - The specification names nfet_01v8, pfet_01v8 and cap_mim_m3_1 (and res_high_po). The
        mid-rail gates of both stages and the stage-2 well pair use nfet_01v8_lvt and
-       pfet_01v8_lvt, and only the tools table said so.
+       pfet_01v8_lvt, and only the tools table said so. The well pair of each amplifier is now a
+       pfet_01v8_lvt pair as well.
      - minor
      - Kept, because standard gates near 0.9 V at ss_cold are in weak inversion (21 kohm for a
        20/10 um gate with its well on vcm, 67 kohm on vdd). With three standard units the +FS/4
        input was sampled 0.57% FS low at ss_cold, and standard stage-2 gates returned up to 149 uA
-       into vcm in overload at ff_hot. The departure is written down in the README.
+       into vcm in overload at ff_hot. A standard well pair in the amplifier left its well
+       floating at ss_cold. The departure is written down in the README.
      - the README's section on departures from the specification; the datasheet (pending)

@@ -1,0 +1,61 @@
+Amplifier well at the crossed corners
+=====================================
+
+With the folding sources on the switched well of the amplifier (see the note on the amplifier
+current into an unpowered supply), ``make crossed`` on revision d2de356 found two misses on the
+extraction of liamash_int1:
+
+==============================  =====================  ======  ============================
+bench and corner                figure                 bound   reading
+==============================  =====================  ======  ============================
+sample, ``ss_m40c_1v62_rc_low``  sampled input error    0.5     0.796% FS (+0.625 FS pin)
+settle, ``ff_85c_1v62``          settling error         0.1     0.200%
+==============================  =====================  ======  ============================
+
+The 1024-clock record at -1 dBFS at ss_cold (``make swing-records``) read 54.4 dB with HD3 at
+-55.8 dBc, against 67.2 dB and -67.8 dBc before the amplifier changes.
+
+Floating well
+-------------
+
+XMV1 ties the switched well to vdd with its gate on vcm. At ss, -40 C and 1.62 V a standard pmos
+there has 0.72 V of gate drive against a threshold near 0.95 V, so it is off and the well is held
+only by leakage and by the junctions of the devices on it. With the CMFB switches alone that did
+no harm, but the folding sources bring a large well whose drains move with the signal, and their
+body then followed the well. The same runs on revisions before the change pass (0.20% FS and
+0.027% on revision 40e3bbc, 0.17% FS and 0.012% on f39ff68, ``signoff sim corners/crossed.toml
+sample settle --corner ss_m40c_1v62_rc_low,ff_85c_1v62``).
+
+XMV1 and XMV2 are now pfet_01v8_lvt devices of the same size. On the schematic the sample bench
+at ``ss_m40c_1v62_rc_low`` read 4.04% FS with the standard pair and 0.061% FS with the
+low-threshold pair (``signoff sim corners/crossed.toml sample --corner ss_m40c_1v62_rc_low
+--schematic``).
+
+Settling at ff, 85 C, 1.62 V
+----------------------------
+
+The settling error at ``ff_85c_1v62`` was 0.145% on the extraction before the well change (revision
+40e3bbc), so it came with the wider folding sources, the wider cascodes and the replica stack, not
+with the well. In every failing run the end of phi2 lies above the held value, so the output comes
+back down slowly after the step. The schematic reads 0.017% there with the low-threshold pair, and
+the extraction 0.157%. These attempts were run with the low-threshold pair (``signoff sim
+corners/crossed.toml settle --corner ff_85c_1v62``):
+
+===============================================================  ==========  ==========
+attempt                                                          schematic   extraction
+===============================================================  ==========  ==========
+replica stack at ibias/2 (XMB3 4/1, XMB10 5.3/6, XMB4 0.5/1 um)  0.017%      0.157%
+the same with 0.8 pF of pmos gate from vcp to vdd                0.053%
+the same with 0.8 pF on vcp and on vcr                           0.052%
+XMB10 at 4.4/6 um                                                0.043%
+XMB10 at 4.4/6 um with 0.8 pF on vcp                             0.090%
+replica stack at ibias (XMB3 8/1, XMB10 10.6/6, XMB4 1/1 um)                 0.076%
+replica stack at 2 ibias                                                     0.199%
+===============================================================  ==========  ==========
+
+A capacitor on the cascode bias slows its recovery more than it shrinks the kick, and a stiffer
+stack is not better at every size, because each size moves the drawn rows and with them the
+coupling of the output and folding tracks into the bias nodes. The stack now runs at ibias, with
+the same current densities and so the same vcp, at about 2.5 uA more in OTA1 and 1.7 uA more in
+OTA2. The extraction reads 0.076% at ``ff_85c_1v62``, inside the bound with 24% to spare, and the
+coupling behind the slow tail was not traced further.

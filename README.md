@@ -137,13 +137,17 @@ instead, nfet_01v8_lvt and pfet_01v8_lvt:
 | liamash_int1 | liamash_int1_tg, nmos 20/0.15 um and pmos 10/0.35 um, well on vrefp | the pin, vcm and +FS/4 sampling gates, the bottom-plate gates and the summing-node gates (10 gates) |
 | liamash_int2 | liamash_int2_gate, nmos 4/0.15 um and pmos 4/0.35 um, well on the switched well node | the gates of Ca, the share gates and the vcm gates of Cb and the Cc elements (16 gates) |
 | liamash_int2 | pmos 1/0.35 um pair | the switched well node, tied to vdd in operation and to vcm while vdd is below vcm |
+| liamash_ota | pmos 1/0.5 um pair (XMV1, XMV2) | the switched well node of each amplifier, which holds the CMFB switches and the folding sources |
 
 Standard devices near 0.9 V at ss_cold are in weak inversion. A standard gate of 20/10 um reads
 21 kohm at 0.9 V in ss_cold with its well on vcm and 67 kohm with its well on vdd, and a
 stage-1 low-threshold unit reads 1.47 kohm there (doc/notes/int1-fs4-gate.rst). With three
 standard units the +FS/4 input was sampled 0.57% FS low at ss_cold and the gain code read
 -2.08%, and the standard stage-2 gates with their wells on vcm returned peaks of up to 149 uA
-into the external vcm in overload at ff_hot (doc/notes/int2-vcm-wells.rst). Every other device
+into the external vcm in overload at ff_hot (doc/notes/int2-vcm-wells.rst). A standard pmos
+in the amplifier's well pair has 0.72 V of gate drive against about 0.95 V of threshold at
+ss_cold, so the well floated once the folding sources sat on it, and the sampled input error
+reached 0.80% FS at ss, -40 C, 1.62 V with low passives (doc/notes/ota-well-pair.rst). Every other device
 is one that the specification names.
 
 ## Test mode
