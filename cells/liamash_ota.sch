@@ -118,19 +118,19 @@ C {lab_pin.sym} 180 1200 0 0 {name=l64 lab=vbp}
 C {lab_pin.sym} 220 1170 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 220 1200 0 0 {name=l66 lab=well}
 T {1/11 of a folding source} 140 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MB3 L=1 W=8 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MB3 L=1 W=4 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 0 {name=l67 lab=vcp}
 C {lab_pin.sym} 380 1200 0 0 {name=l68 lab=ibias}
 C {lab_pin.sym} 420 1230 0 0 {name=l69 lab=vss}
 C {lab_pin.sym} 420 1200 0 0 {name=l70 lab=vss}
-T {copy of MB0: the replica stack at ibias keeps vcp stiff} 340 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=MB4 L=1 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {half of MB0} 340 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=MB4 L=1 W=0.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1230 0 0 {name=l71 lab=vcp}
 C {lab_pin.sym} 580 1200 0 0 {name=l72 lab=vcp}
 C {lab_pin.sym} 620 1170 0 0 {name=l73 lab=vcr}
 C {lab_pin.sym} 620 1200 0 0 {name=l74 lab=vcr}
 T {replica of MC1 at about 9 x its density: its extra vsg is the margin of MP1} 540 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1500 0 0 {name=MB10 L=6 W=10.6 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1500 0 0 {name=MB10 L=6 W=5.3 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1530 0 0 {name=l212 lab=vcr}
 C {lab_pin.sym} 780 1500 0 0 {name=l213 lab=vbp}
 C {lab_pin.sym} 820 1470 0 0 {name=l214 lab=vdd}

@@ -283,7 +283,7 @@ set ota_n {
     {n 16 1 4 {vss tail vss tail vss} {ibias ibias ibias ibias} vss}
     {n 8 1 1 {ibias vss} {ibias} vss}
     {n 8 1 1 {vbp vss} {ibias} vss}
-    {n 8 1 1 {vcp vss} {ibias} vss}
+    {n 4 1 1 {vcp vss} {ibias} vss}
     {n 1 20 1 {vcn vss} {vcn} vss}
 }
 
@@ -302,8 +302,8 @@ set ota_p {
     {p 12 0.15 1 {share2 vcm} {phi2b} well}
     {p 8.85 6 1 {vbp vdd} {vbp} well}
     {p 1 2 1 {vbp well} {vdd} well}
-    {p 10.6 6 1 {vcr vdd} {vbp} vdd}
-    {p 1 1 1 {vcp vcr} {vcp} vcr}
+    {p 5.3 6 1 {vcr vdd} {vbp} vdd}
+    {p 0.5 1 1 {vcp vcr} {vcp} vcr}
     {p 4.425 6 1 {vcn vdd} {vbp} vdd}
     {plvt 1 0.5 1 {well vdd} {vcm} well}
     {plvt 1 0.5 1 {well vcm} {vdd} well}

@@ -41,21 +41,26 @@ back down slowly after the step. The schematic reads 0.017% there with the low-t
 the extraction 0.157%. These attempts were run with the low-threshold pair (``signoff sim
 corners/crossed.toml settle --corner ff_85c_1v62``):
 
-===============================================================  ==========  ==========
-attempt                                                          schematic   extraction
-===============================================================  ==========  ==========
-replica stack at ibias/2 (XMB3 4/1, XMB10 5.3/6, XMB4 0.5/1 um)  0.017%      0.157%
-the same with 0.8 pF of pmos gate from vcp to vdd                0.053%
-the same with 0.8 pF on vcp and on vcr                           0.052%
-XMB10 at 4.4/6 um                                                0.043%
-XMB10 at 4.4/6 um with 0.8 pF on vcp                             0.090%
-replica stack at ibias (XMB3 8/1, XMB10 10.6/6, XMB4 1/1 um)                 0.076%
-replica stack at 2 ibias                                                     0.199%
-===============================================================  ==========  ==========
+=================================================================  ==========  ==========  ==============
+attempt                                                            schematic   extraction  gain at 1.62 V
+=================================================================  ==========  ==========  ==============
+replica stack at ibias/2 (XMB3 4/1, XMB10 5.3/6, XMB4 0.5/1 um)    0.017%      0.157%      56.2 dB
+the same with 0.8 pF of pmos gate from vcp to vdd                  0.053%
+the same with 0.8 pF on vcp and on vcr                             0.052%
+XMB10 at 4.4/6 um                                                  0.043%
+XMB10 at 4.4/6 um with 0.8 pF on vcp                               0.090%
+stack at 0.75 ibias (XMB3 6/1, XMB10 7.95/6, XMB4 0.75/1 um)                   0.056%      51.1 dB
+stack at ibias (XMB3 8/1, XMB10 10.6/6, XMB4 1/1 um)                           0.076%      48.8 dB
+stack at ibias, XMB10 and XMB4 as two fingers of the first sizes               0.010%      53.6 dB
+stack at 2 ibias                                                               0.199%
+=================================================================  ==========  ==========  ==============
 
-A capacitor on the cascode bias slows its recovery more than it shrinks the kick, and a stiffer
-stack is not better at every size, because each size moves the drawn rows and with them the
-coupling of the output and folding tracks into the bias nodes. The stack now runs at ibias, with
-the same current densities and so the same vcp, at about 2.5 uA more in OTA1 and 1.7 uA more in
-OTA2. The extraction reads 0.076% at ``ff_85c_1v62``, inside the bound with 24% to spare, and the
-coupling behind the slow tail was not traced further.
+The last column is the worst gain of OTA1 over the swing on the extraction at ff_hot with 1.62 V
+(``signoff sim signoff/liamash.toml ota --corner ff_hot --at vdd=1.62``), which its project row
+bounds at 56 dB. A capacitor on the cascode bias slows its recovery more than it shrinks the
+kick. A stiffer stack ends the slow tail, but the same stack then leaves the cascode of the
+rising output less margin in the held levels of the ota bench, and the gain at the swing end
+falls below 56 dB. The first stack is kept, with the low-threshold well pair. Its settling at
+ff, 85 C, 1.62 V stays at 0.157% against 0.1%, and it is kept as the project row
+settling_error_ff_low_supply, which stands in signoff/pending with that figure. The coupling
+behind the slow tail was not traced.
