@@ -256,43 +256,43 @@ into the well.
      - overload, ``ff_hot``
    * - mean current drawn from the vcm source
      - uA
-     - -40.9
-     - -21.5
-     - 16.5
-     - 15.7
-     - -1.43
-     - -0.157
+     - -37.3
+     - -21.6
+     - 16.6
+     - 15.6
+     - 0.931
+     - -0.25
    * - peak current drawn from the vcm source
      - uA
-     - 101
-     - 190
-     - 151
+     - 99.8
+     - 188
+     - 143
      - 228
-     - 66.1
-     - 64.9
+     - 88.3
+     - 65.6
    * - peak current returned into the vcm source
      - uA
      - 489
-     - 371
-     - 47.4
-     - 380
-     - 93
-     - 31.4
+     - 373
+     - 51.4
+     - 382
+     - 21.4
+     - 31.5
    * - largest one-clock mean returned into the vcm source
      - uA
-     - 470
-     - 363
-     - 2.52
-     - 17.1
-     - 3.81
-     - 0.441
+     - 471
+     - 364
+     - 2.58
+     - 17.2
+     - -0.481
+     - 0.724
    * - peak current drawn from the vrefp source
      - uA
      - 793
      - 2332
-     - 216
+     - 217
      - 254
-     - 134
+     - 78.3
      - 88.1
    * - largest one-clock mean drawn from the vrefp source
      - uA
@@ -300,120 +300,120 @@ into the well.
      - 2211
      - 131
      - 132
-     - 9.24
-     - 8.45
+     - 7.32
+     - 8.42
    * - peak current returned into the vrefp source
      - uA
-     - 14.8
-     - 18
-     - 30.6
+     - 15.3
+     - 18.5
+     - 30.4
      - 39
-     - 14.7
-     - 13.9
+     - 14.6
+     - 13.8
    * - peak current drawn from the vrefn source
      - uA
-     - 16.4
-     - 56.5
-     - 136
+     - 20.8
+     - 56.6
+     - 133
      - 142
-     - 21.1
-     - 51.5
+     - 15.7
+     - 54.1
    * - peak current returned into the vrefn source
      - uA
      - 223
      - 1941
-     - 138
-     - 169
-     - 133
+     - 143
+     - 168
+     - 136
      - 154
    * - peak current returned into the vdd source
      - uA
-     - 186
-     - 276
-     - 76.8
-     - 237
-     - 27.9
-     - 143
+     - 195
+     - 266
+     - 76.7
+     - 198
+     - -8.06
+     - 156
    * - largest one-clock mean returned into the vdd source
      - uA
-     - -1.15
-     - -2.29
+     - -1.61
+     - -3.49
      - -1.03
-     - -1.7
-     - -144
+     - -1.76
+     - -155
      - -312
    * - mean current of all mid-rail wells
      - uA
-     - 0.0013
-     - 0.000198
-     - -5.09e-05
+     - -4.86e-05
+     - 0.000249
+     - -5.21e-05
      - -0.000199
-     - 0.000717
+     - -5.28e-05
      - -8.57e-05
    * - peak current of all mid-rail wells
      - uA
-     - 0.348
-     - 0.979
-     - -5.09e-05
+     - -1.2e-05
+     - 1.16
+     - -5.21e-05
      - -0.000199
-     - 0.0373
-     - 0.00121
+     - -4.04e-05
+     - 0.00122
    * - peak well current, stage-1 switches
      - uA
-     - -1.3e-06
-     - 0.979
-     - -5.99e-06
+     - -2.15e-06
+     - 1.16
+     - -6e-06
      - -1.51e-05
      - -5.3e-06
-     - 0.00139
+     - 0.0014
    * - peak well current, stage-2 switches
      - uA
-     - 1.22e-06
-     - 0.000727
+     - 1.21e-06
+     - 0.000718
      - -2.3e-05
      - -4.19e-05
-     - -1.22e-05
+     - -1.2e-05
      - -3.08e-05
    * - peak well current, OTA1 CMFB switches
      - uA
-     - 0.00743
-     - -3.4e-05
-     - -1.09e-05
+     - -4.12e-06
+     - -3.35e-05
+     - -1.13e-05
      - -7.07e-05
-     - 0.000737
+     - -1.07e-05
      - -6.88e-05
    * - peak well current, OTA2 CMFB switches
      - uA
-     - 0.341
-     - -3.4e-05
-     - -1.1e-05
+     - -4.12e-06
+     - 0.000163
+     - -1.18e-05
      - -7.16e-05
-     - 0.0368
-     - -5.39e-05
+     - -1.14e-05
+     - -5.32e-05
    * - peak well current, DAC reference gates of both stages
      - uA
-     - -8.45e-06
-     - 0.00548
+     - -8.46e-06
+     - 0.00547
      - -1.2e-05
-     - -7.02e-05
-     - -9.67e-06
-     - 0.0248
+     - -7.12e-05
+     - -9.1e-06
+     - 0.0249
    * - highest stage-1 output
      - V
-     - 1.68
-     - 1.95
-     - 1.19
+     - 1.47
+     - 1.96
+     - 1.17
      - 1.47
      - 1.65
      - 1.89
    * - highest stage-2 output
      - V
-     - 1.8
+     - 1.62
      - 2.05
-     - 1.47
+     - 1.52
      - 1.73
-     - 1.77
-     - 2.11
+     - 1.79
+     - 2.1
 
 The gates whose wells carry more than 0.1 uA at their peak in any run are listed below.
 
@@ -425,15 +425,12 @@ The gates whose wells carry more than 0.1 uA at their peak in any run are listed
      - Peak at ``ff_hot`` (uA)
    * - ``xcore.xint1.xsumn``
      - below 0.1
-     - 0.619
+     - 0.757
    * - ``xcore.xint1.xsump``
      - below 0.1
-     - 0.36
-   * - ``xcore.xint2.xota.xmw10``
-     - 0.338
-     - below 0.1
+     - 0.402
 
-Made by ``make vcm-well`` on revision 86bcea0, from the logs in
+Made by ``make vcm-well`` on revision 55f80dc, from the logs in
 ``build/vcm-well/spec/vcmwell/CORNER``.
 
 Comparator threshold mismatch
