@@ -24,8 +24,8 @@ row of the folding sources, XMB2 and XMB11 take the switched well.
 Results
 -------
 
-``signoff sim signoff/liamash.toml powerup --corner tt,ss_cold,ff_hot``, with liamash_int1 from
-its extraction:
+``signoff sim signoff/liamash.toml powerup --corner tt,ss_cold,ff_hot`` on revision 39ec4a0, with
+liamash_int1 from its extraction:
 
 =========  =======================  ========================  =========
 corner     into vdd, references up  into vcm, supply up (uA)  leak_ua
@@ -36,4 +36,7 @@ ss_cold    0.00002                  0.00005                   0.00005
 ff_hot     0.22                     0.41                      0.41
 =========  =======================  ========================  =========
 
-The clock level made no difference in either order.
+The clock level made no difference in either order. The low-threshold well pair of the
+amplifier that followed (see the note on the amplifier well at the crossed corners) leaks more
+into vcm at 0 V while the supply is up. The CI run of revision 55f80dc reads 0.0024, 0.00002 and
+0.30 uA into vdd and 0.0058, 0.00005 and 0.54 uA into vcm at tt, ss_cold and ff_hot.

@@ -32,39 +32,48 @@ Y = z^-1 Y1 + (1 - z^-1) Y2, which cancels the stage-1 error and leaves the flas
 
 ## Results
 
-Every figure below comes from the CI run of revision c1f0e83 (`make test`, which runs
+Every figure below comes from the CI run of revision 55f80dc (`make test`, which runs
 `signoff run signoff/liamash.toml`), unless the row names another run. That run ended green, with
-SIGNOFF OPEN for liamash (only the rows of the model and the logic, not built yet, are open) and
-SIGNOFF PASS for liamash_int1. In every bench that holds it, liamash_int1 is simulated from its
-extraction (capacitance only). The other blocks are schematic netlists with junction areas and
+SIGNOFF OPEN for liamash and SIGNOFF PASS for liamash_int1. The open rows of liamash are those of
+the model and the logic, not built yet, and the project row settling_error_ff_low_supply, which
+misses its bound (signoff/pending). In every bench that holds it, liamash_int1 is simulated from
+its extraction (capacitance only). The other blocks are schematic netlists with junction areas and
 estimated wire loads, so signoff prints "met on the schematic". The corners are tt (1.8 V, 27 C),
 ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 85 C, passives low).
 
 | row or figure | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| stage-1 OTA DC gain (ota_dc_gain) | >= 56 dB | 69.8 | 66.9 | 68.0 | extracted int1 |
-| the same at ff_hot with 1.62 V (ota_dc_gain_ff_low_supply, project row) | >= 56 dB | | | 60.0 | extracted int1 |
-| stage-1 settling error, largest step (settling_error) | <= 0.1% | 0.0086 | 0.0313 | 0.0029 | extracted int1 |
-| differential phase margin, worst of OTA1 and OTA2 (ota_phase_margin) | >= 60 deg | 69.6 | 68.7 | 70.4 | schematic loop copies |
-| common-mode phase margin (cmfb_phase_margin) | >= 45 deg | 81.8 | 78.7 | 83.1 | schematic loop copies |
-| SNDR, whole core with logic, -3 dBFS, 5 cycles in 1024 clocks (function_typical, function) | >= 58 dB | 71.1 | 71.3 | 68.9 | extracted int1 |
-| in-band HD3 of the same record | | -72.5 dBc | -73.7 dBc | -71.0 dBc | extracted int1 |
+| stage-1 OTA DC gain, worst incremental gain at both ends and the centre of +-0.3 V (ota_dc_gain) | >= 56 dB | 69.3 | 65.8 | 66.8 | extracted int1 |
+| the same at ff_hot with 1.62 V (ota_dc_gain_ff_low_supply, project row) | >= 56 dB | | | 56.2 | extracted int1 |
+| stage-2 OTA, the same over +-0.4 V (ota2_dc_gain_db, printed) | | 70.0 | 68.9 | 68.4 (64.1 at 1.62 V) | schematic int2 |
+| stage-1 settling error, largest step (settling_error) | <= 0.1% | 0.026 | 0.027 | 0.014 | extracted int1 |
+| the same at ff_hot with 1.62 V (settling_error_ff_low_supply, project row, pending) | <= 0.1% | | | 0.157, missed | extracted int1 |
+| differential phase margin, worst of OTA1 and OTA2 (ota_phase_margin) | >= 60 deg | 64.9 | 62.8 | 66.5 | schematic loop copies |
+| common-mode phase margin (cmfb_phase_margin) | >= 45 deg | 82.9 | 79.8 | 84.9 | schematic loop copies |
+| SNDR, whole core with logic, -3 dBFS, 5 cycles in 1024 clocks (function_typical, function) | >= 58 dB | 70.7 | 65.2 | 71.9 | extracted int1 |
+| in-band HD3 of the same record | | -74.3 dBc | -65.8 dBc | -73.3 dBc | extracted int1 |
 | gain-check code, error against 192 (gain_check) | +-4% | 192, 0% | 190, -1.04% | 190, -1.04% | extracted int1 |
-| supply current, reference excluded (supply_current) | <= 280 uA | 264.7 | | | extracted int1 |
-| reference current from vrefp, into vrefn | | 8.3, 8.5 uA | | | extracted int1 |
-| stage-1 input offset, 30 fixed-seed samples (offset) | +-5 mV | -0.76 to +2.76 mV | | | extracted int1 |
-| sampled input error, worst of +FS/4 and six pin levels (sample_input_error, project row) | <= 0.5% FS | 0.20 | 0.21 | 0.34 | extracted int1 |
-| the same at ff_hot with -40 C (sample_input_error_ff_cold, project row) | <= 0.5% FS | | | 0.32 | extracted int1 |
-| gated sampling phase after phi1, and its gap to phi2 (project rows, ns) | >= 0.5 ns | 1.26, 1.34 | 1.77, 1.89 | 0.92, 1.07 | extracted int1 |
+| supply current, reference excluded (supply_current) | <= 280 uA | 259.6 | | | extracted int1 |
+| reference current from vrefp, into vrefn | | 8.3, 8.6 uA | | | extracted int1 |
+| stage-1 input offset, 30 fixed-seed samples (offset) | +-5 mV | -1.55 to +2.29 mV | | | extracted int1 |
+| sampled input error, worst of +FS/4 and six pin levels (sample_input_error, project row) | <= 0.5% FS | 0.23 | 0.17 | 0.26 | extracted int1 |
+| the same at ff_hot with -40 C (sample_input_error_ff_cold, project row) | <= 0.5% FS | | | 0.31 | extracted int1 |
+| gated sampling phase after phi1, and its gap to phi2 (project rows, ns) | >= 0.5 ns | 1.25, 1.38 | 1.78, 1.89 | 0.92, 1.09 | extracted int1 |
+| largest current into an unpowered pin, both power-up orders, clock low and high (powerup_unpowered_current, project row) | <= 1 uA | 0.006 | 0.00005 | 0.54 | extracted int1 |
+| current between the powered pins with the supply at 0 (printed) | | 1.58 mA | 0.80 mA | 2.36 mA | extracted int1 |
 | bias start-up (bias_startup) | <= 10 us | 0 | 0.04 | 0 | schematic |
 | comparator decision at 1 mV (decision_time, stretch) | <= 5 ns | 1.47 | 2.36 | 1.21 | schematic |
 | zero code, tm = 01 (`make zero-code`, revision c1f0e83) | | 0 | | | extracted int1 |
 | model rows (sndr, dynamic_range, model_agreement) | | not built | | | pending |
 | logic rows (logic_bench, logic_reset, flow_violations, flow_slack) | | not built | | | pending |
 
-The tester's gain from the two codes at tt is (192 - 0) / 192 = 1.000. The offset carries about
-0.6 mV of systematic offset of the extraction at tt (1.0 mV at ff_hot), from unequal wiring on the
-two bottom plates (doc/notes/int1-layout-offset.rst).
+The tester's gain from the two codes at tt is (192 - 0) / 192 = 1.000, with the zero code of
+revision c1f0e83. The ss_cold record carries more third harmonic than on revision c1f0e83
+(-65.8 against -73.7 dBc), and the -1 dBFS record at ss_cold is in doc/crossed_corners.rst. The
+largest unpowered-side current is the leakage of the amplifiers' low-threshold well pairs into
+vcm at 0 V with the supply up. The current between the powered pins flows while every pmos gate
+sits at 0 V, from vrefp to vrefn and vcm through the DAC and mid-rail gates, and is reported, not
+bounded.
 
 ### Drawn integrator
 
@@ -74,8 +83,8 @@ centroid MIM array in a ring of dummies, the input pair is a common-centroid qua
 and the folding sources and sinks are interdigitated. The summing-node gates stand outside the
 bottom-plate gates, so that neither bottom-plate track runs beside vcm
 (doc/notes/int1-layout-offset.rst). `signoff run signoff/liamash_int1.toml` gives zero DRC
-errors in KLayout and Magic, an LVS match (99 devices, 25 ports) and 3244 fF of extracted wiring.
-Its area is 90,608 um2. In that configuration the drawn integrator is the only cell. The settle
+errors in KLayout and Magic, an LVS match (101 devices, 25 ports) and 3419 fF of extracted wiring.
+Its area is 92,629 um2. In that configuration the drawn integrator is the only cell. The settle
 bench takes the rest of the stage-1 loop (bias, clock generator, comparators and stage 2) from
 their schematic netlists, which signoff reports as devices in no layout, and judges the settling
 row on the extraction at every corner.
@@ -95,15 +104,15 @@ With `set xtrtol=7` in the decks with the logic and `option klu` in the whole-co
 whole-core clock costs about the same with the logic as without it (doc/notes/sim-settings.rst).
 The sample bench is the exception: with KLU it took 17 times the Newton iterations of Sparse 1.3
 at ff_hot, so it solves with Sparse (doc/notes/sample-bench-cost.rst).
-The last whole `bash .ci/run`, on a clean clone of revision c1f0e83 with an empty HOME, took
-3866 s (64 min) and passed. In its first 16 minutes one testmode record outside CI (`make
-zero-code`) shared the 8-core machine, and nothing else ran beside it after that. With up to
-eight runs sharing the cores, the 1050-clock sine records with the logic took 43 to 46 minutes
-each (2.4 to 2.6 s a clock), the 320-clock testmode records 18 to 20 minutes (3.4 to 3.7 s a
-clock) and the sample bench 14 to 17 minutes at each corner. The longest job, the sine record at
-ss_cold, took 46 minutes. The run before it, on e914a42 without the row
-sample_input_error_ff_cold, took 4004 s with the same figures. Both are over the specification's
-30-minute aim, so ci_job_time stays in signoff/pending.
+The last whole `bash .ci/run`, on a clean clone of revision 55f80dc with an empty HOME, took
+1544 s (26 min) and passed. Four make targets outside CI (swing-records, crossed, vcm-well and
+code-extremes) ran beside it at the lowest scheduling priority, so they took the cores that CI
+left idle. The 1050-clock sine records with the logic took 22 to 23 minutes each (1.23 to 1.29 s
+a clock) and the 320-clock testmode records 6 minutes (about 1.1 s a clock). The longest job was
+the sine record at ss_cold. The runs of revision c1f0e83 took 2.4 to 2.6 s a sine clock and the
+whole run 3866 s, on the same kind of machine but not the same machine. The agreement of the
+model will add 15 records of 272 clocks, about 4,100 clocks, or some 11 minutes on 8 cores at
+the rate measured here.
 
 ## Blocks
 
