@@ -523,4 +523,32 @@ Made by ``make code-extremes`` on revision 2b0f225, from the logs in ``build/cod
 Sine records at the ends of the swing
 -------------------------------------
 
-Not run yet.
+The sine bench records 1024 clocks of the whole core with its logic, liamash_int1 from its
+extraction, at two settings where the amplifiers swing near the ends of their headroom. The figures
+before the replica cascode bias come from the same commands on revision af5c072. One record of this
+loop scatters by about 1.5 dB in SNDR, and its in-band HD3 near -75 dBc is mostly quantization
+noise, so the ota bench's gain over the swing is the figure that judges the amplifiers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - Command
+     - SNDR before (dB)
+     - HD3 before (dBc)
+     - SNDR (dB)
+     - HD3 (dBc)
+   * - -3 dBFS at ff_hot with the supply at 1.62 V
+     - ``signoff sim signoff/liamash.toml sine --corner ff_hot --at vdd=1.62``
+     - 68.42
+     - -69.67
+     - 68.21
+     - -68.84
+   * - -1 dBFS at ss_cold
+     - ``signoff sim signoff/liamash.toml sine --corner ss_cold --at level_dbfs=-1``
+     - 67.24
+     - -67.79
+     - 68.55
+     - -70.15
+
+Made by ``make swing-records`` on revision 3654074, from the logs in ``build/swing-records``.
