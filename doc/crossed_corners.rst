@@ -72,39 +72,39 @@ bound is marked fail, and one that is absent from its log is marked missing.
    * - ota_dc_gain
      - ``ota.dc_gain_db``
      - >= 56 dB
-     - 64.9
-     - 70.4
-     - 60
-     - 70.3
-     - 66
-     - 68.1
+     - 65.4
+     - missing
+     - 56.2
+     - 69.8
+     - 67.4
+     - 66.7
    * - ota_phase_margin
      - ``ota.phase_margin_deg``
      - >= 60 deg
-     - 71.5
-     - 68.9
-     - 69.6
-     - 67.6
-     - 65.2
-     - 72.2
+     - 67.7
+     - missing
+     - 65.6
+     - 61.9
+     - 61.9
+     - 67.5
    * - cmfb_phase_margin
      - ``ota.cmfb_phase_margin_deg``
      - >= 45 deg
-     - 80.3
-     - 80.2
-     - 83.3
-     - 82.8
-     - 80.5
-     - 79.9
+     - 82
+     - missing
+     - 85.6
+     - 83.9
+     - 82.1
+     - 81.1
    * - settling_error
      - ``settle.error_pct``
      - <= 0.1 %
-     - 0.0102
-     - 0.0237
-     - 0.0464
-     - 0.0124
-     - 0.00962
-     - 0.0194
+     - 0.0411
+     - 0.0367
+     - 0.157 fail
+     - 0.0308
+     - 0.028
+     - 0.0419
    * - bias_startup
      - ``bias.startup_us``
      - <= 10 us
@@ -135,95 +135,104 @@ bound is marked fail, and one that is absent from its log is marked missing.
    * - sample_input_error
      - ``sample.input_error_pct``
      - <= 0.5 % FS
-     - 0.178
-     - 0.183
-     - 0.265
-     - 0.317
-     - 0.177
-     - 0.24
+     - 0.165
+     - 0.233
+     - 0.251
+     - 0.315
+     - 0.214
+     - 0.32
+   * - sample_input_error_ff_cold
+     - ``sample.input_error_pct``
+     - <= 0.5 % FS
+     - 0.165
+     - 0.233
+     - 0.251
+     - 0.315
+     - 0.214
+     - 0.32
    * - gated_phase_lag
      - ``sample.gated_lag_ns``
      - >= 0.5 ns
-     - 1.87
+     - 1.88
      - 1.03
-     - 1.39
-     - 0.769
-     - 1.78
+     - 1.37
+     - 0.784
+     - 1.77
      - 0.919
    * - gated_phase_gap
      - ``sample.gated_gap_ns``
      - >= 0.5 ns
-     - 2.03
-     - 1.16
+     - 2.02
+     - 1.15
      - 1.49
-     - 0.974
+     - 0.944
      - 1.89
-     - 1.1
+     - 1.09
    * - fs4_error
      - ``sample.fs4_error_pct``
      - not judged
-     - -0.178
-     - -0.156
-     - -0.00975
-     - -0.0012
-     - -0.0852
-     - -0.132
+     - -0.165
+     - -0.158
+     - -0.00546
+     - -0.0048
+     - -0.0512
+     - -0.121
    * - pin_p0125_error
      - ``sample.pin_p0125_error_pct``
      - not judged
-     - -0.0967
-     - 0.183
-     - 0.216
-     - -0.0898
-     - -0.165
-     - -0.043
+     - -0.0163
+     - -0.117
+     - -0.111
+     - -0.104
+     - 0.15
+     - 0.208
    * - pin_n0125_error
      - ``sample.pin_n0125_error_pct``
      - not judged
-     - 0.124
+     - -0.142
+     - -0.177
      - -0.162
-     - 0.169
-     - 0.188
-     - 0.142
-     - 0.173
+     - -0.0327
+     - 0.137
+     - 0.153
    * - pin_p0375_error
      - ``sample.pin_p0375_error_pct``
      - not judged
-     - 0.0272
-     - 0.147
-     - -0.0561
-     - 0.129
-     - 0.177
-     - 0.12
+     - 0.0785
+     - 0.233
+     - 0.251
+     - 0.315
+     - -0.155
+     - -0.0139
    * - pin_n0375_error
      - ``sample.pin_n0375_error_pct``
      - not judged
-     - 0.00191
-     - -0.12
-     - -0.161
-     - -0.0338
-     - 0.127
-     - 0.112
+     - -0.0742
+     - 0.0412
+     - 0.116
+     - 0.107
+     - -0.199
+     - -0.172
    * - pin_p0625_error
      - ``sample.pin_p0625_error_pct``
      - not judged
-     - 0.114
-     - 0.157
-     - 0.265
-     - 0.279
-     - 0.0823
-     - 0.24
+     - 0.0341
+     - 0.00813
+     - -0.0443
+     - 0.0332
+     - 0.182
+     - 0.32
    * - pin_n0625_error
      - ``sample.pin_n0625_error_pct``
      - not judged
-     - -0.177
-     - -0.0255
-     - -0.191
-     - -0.317
-     - -0.00196
-     - -0.0518
+     - 0.0651
+     - -0.0126
+     - 0.0888
+     - -0.106
+     - -0.214
+     - -0.121
 
-Made by ``make crossed`` on revision bd1073d, from the logs in
+Made by ``make crossed`` on revision 2985996, from the logs in
 ``build/crossed/BENCH/spec/BENCH/CORNER``.
 
 Current into vcm
@@ -490,35 +499,36 @@ judged against +-4% and the zero code against +-8 codes.
      - Zero code
      - Tester's gain
    * - 1
-     - 1.09
-     - 192
+     - 1.13
+     - 194
+     - 1.04
      - 0
-     - 2
-     - 0.990
+     - 1.010
    * - 2
-     - 1.40
-     - 192
-     - 0
-     - 0
-     - 1.000
-   * - 3
-     - 1.03
+     - 2.13
      - 194
      - 1.04
      - 2
      - 1.000
+   * - 3
+     - 0.45
+     - 190
+     - -1.04
+     - 0
+     - 0.990
    * - 4
-     - 1.01
-     - 192
-     - 0
-     - 0
+     - -1.26
+     - 190
+     - -1.04
+     - -2
      - 1.000
 
-The most negative offset is 1.01 mV, at sample 4, with a gain code of 192, a zero code of 0 and a
-tester's gain of 1.000. The most positive offset is 1.40 mV, at sample 2, with a gain code of 192, a
-zero code of 0 and a tester's gain of 1.000.
+The most negative offset is -1.26 mV, at sample 4, with a gain code of 190, a zero code of -2 and a
+tester's gain of 1.000. The most positive offset is 2.13 mV, at sample 2, with a gain code of 194, a
+zero code of 2 and a tester's gain of 1.000.
 
-Made by ``make code-extremes`` on revision 2b0f225, from the logs in ``build/code-extremes``.
+Made by ``make code-extremes`` on revision 2985996 with uncommitted changes, from the logs in
+``build/code-extremes``.
 
 Sine records at the ends of the swing
 -------------------------------------
