@@ -527,8 +527,7 @@ The most negative offset is -1.26 mV, at sample 4, with a gain code of 190, a ze
 tester's gain of 1.000. The most positive offset is 2.13 mV, at sample 2, with a gain code of 194, a
 zero code of 2 and a tester's gain of 1.000.
 
-Made by ``make code-extremes`` on revision 2985996 with uncommitted changes, from the logs in
-``build/code-extremes``.
+Made by ``make code-extremes`` on revision 7b75ffb, from the logs in ``build/code-extremes``.
 
 Sine records at the ends of the swing
 -------------------------------------
