@@ -78,15 +78,13 @@ common-mode feedback divider).
 Results
 -------
 
-All figures below are from the ota bench on the extraction of the drawn integrator, on
-revision 39ec4a0, which also holds the folding sources on the switched well of the amplifier
-(see the note on the amplifier current into an unpowered supply). The locked corners and the
-crossing at 1.62 V were run with ``signoff sim signoff/liamash.toml ota``, which runs each row
-at its corners, and the crossed corners with ``signoff sim corners/crossed.toml ota --corner
-ss_85c_1v62,ss_m40c_1v98,ff_85c_1v62,ff_m40c_1v98,ss_m40c_1v62_rc_low,ff_85c_1v98_rc_high -j 3
---out build/crossed/ota``, the ota part of ``make crossed``. Stage 2 is always simulated from its
-schematic. The phase margin is the worse of both amplifiers and both phases, and it is set by
-OTA1 at every corner.
+All figures below are from the ota bench on the extraction of the drawn integrator, with the
+folding sources on the switched well of the amplifier and its low-threshold well pair (see the
+notes on the amplifier current into an unpowered supply and on the amplifier well at the crossed
+corners). The locked corners and the crossing at 1.62 V come from the CI run of revision 55f80dc,
+and the crossed corners from ``make crossed`` on the same design (revision 2985996, logs in
+build/crossed/ota). Stage 2 is always simulated from its schematic. The phase margin is the worse
+of both amplifiers and both phases, and it is set by OTA1 at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -99,85 +97,82 @@ OTA1 at every corner.
      - gm (uS)
      - Tail (uA)
    * - ``tt``
-     - 75.7 / 69.3 / 77.1
-     - 70.0 / 70.7 / 70.0
+     - 75.5 / 69.3 / 76.9
+     - 70.1 / 70.7 / 70.0
      - 64.9
-     - 82.6
+     - 82.9
      - 372
      - 37.8
    * - ``ss_cold``
      - 71.0 / 65.8 / 77.3
-     - 68.9 / 69.6 / 69.0
-     - 62.9
-     - 79.7
+     - 68.9 / 69.6 / 68.9
+     - 62.8
+     - 79.8
      - 339
-     - 28.5
+     - 28.4
    * - ``ff_hot``
-     - 68.7 / 67.9 / 66.7
+     - 68.7 / 67.9 / 66.8
      - 68.4 / 70.1 / 68.4
      - 66.5
-     - 84.8
+     - 84.9
      - 416
      - 49.9
    * - ``ff_85c_1v62`` (ff_hot at 1.62 V)
-     - 56.5 / 63.4 / 60.2
+     - 56.2 / 63.4 / 60.0
      - 64.2 / 67.3 / 64.1
      - 65.6
-     - 85.2
+     - 85.6
      - 413
      - 49.5
    * - ``ss_85c_1v62``
-     - 65.7 / 66.6 / 67.9
-     - 67.0 / 69.1 / 66.9
+     - 65.4 / 66.6 / 67.7
+     - 67.0 / 69.2 / 67.0
      - 67.7
-     - 81.6
+     - 82.0
      - 326
      - 37.6
-   * - ``ss_m40c_1v98``
-     - 84.4 / 69.7 / 87.8
-     - 70.9 / 71.1 / 70.9
-     - 63.2
-     - 80.2
-     - 341
-     - 28.8
    * - ``ff_m40c_1v98``
-     - 76.8 / 69.7 / 77.8
-     - 70.0 / 70.4 / 70.0
+     - 76.5 / 69.8 / 77.6
+     - 70.1 / 70.4 / 70.1
      - 61.9
-     - 83.6
+     - 83.9
      - 423
      - 36.9
    * - ``ss_m40c_1v62_rc_low``
-     - 69.8 / 67.4 / 73.7
+     - 69.7 / 67.4 / 73.7
      - 70.1 / 71.2 / 70.1
      - 61.9
-     - 81.9
+     - 82.1
      - 505
      - 45.8
    * - ``ff_85c_1v98_rc_high``
-     - 72.9 / 66.6 / 73.4
+     - 72.8 / 66.7 / 73.3
      - 67.9 / 68.5 / 67.9
      - 67.5
-     - 81.0
+     - 81.1
      - 273
      - 30.7
 
-OTA1 keeps at least 65.7 dB over +-0.3 V at the locked corners and at every crossing but
-ff_85c_1v62, where it reads 56.5 dB at the high end (44.0 dB before). That meets the 56 dB of
-the specification by 0.5 dB and misses the 62 dB aimed for. Before the folding sources moved to
-the switched well the same corner read 57.2 dB, and on the schematic it reads 62.8, 66.9 and
-62.7 dB (``signoff sim signoff/liamash.toml ota --corner ff_hot --at vdd=1.62 --schematic``).
-The high end reads 3.7 dB below the low end on the extraction, which points to an output common
-mode above vcm, as the note on amplifier gain at ff, 85 C and 1.62 V found. That offset was not
-traced further. OTA2 keeps at least 64.1 dB over +-0.4 V.
+At ``ss_m40c_1v98`` the transient part read 83.9 / 69.9 / 86.4 dB (worked out from the levels in
+its log), but the operating point of the loop copies for the ac runs did not converge by gmin or
+source stepping, the transient fallback left the common-mode loop without a crossing, and the
+bench printed its error line and no figure.
+
+OTA1 keeps at least 65.4 dB over +-0.3 V at the locked corners and at every crossing but
+ff_85c_1v62, where it reads 56.2 dB at the high end (44.0 dB before). That meets the 56 dB of
+the specification by 0.2 dB and misses the 62 dB aimed for. On the schematic the same corner
+reads 62.8, 66.9 and 62.7 dB (``signoff sim signoff/liamash.toml ota --corner ff_hot --at
+vdd=1.62 --schematic``, revision 39ec4a0). The high end reads 3.8 dB below the low end on the
+extraction, which points to an output common mode above vcm, as the note on amplifier gain at ff,
+85 C and 1.62 V found. That offset was not traced further. OTA2 keeps at least 64.1 dB over
++-0.4 V.
 
 The wider folding sources and cascodes cost phase margin at the fast cold corner and with low
 passives: 61.9 degrees at ff_m40c_1v98 and ss_m40c_1v62_rc_low, against 68.9 and 66.5 degrees
-in the note on amplifier gain at ff, 85 C and 1.62 V. The bench's lone copy of OTA1 draws
-114.3 uA with its local bias at tt and 148.7 uA at ff_hot with 1.62 V, against 145.0 uA there
-before (``signoff sim signoff/liamash.toml ota --corner ff_hot --at vdd=1.62 --schematic``),
-since the folding sources no longer lose current in triode. The whole core draws 256.7 uA at tt
-(``signoff sim signoff/liamash.toml idd --corner tt``).
+in the note on amplifier gain at ff, 85 C and 1.62 V. The whole core draws 259.6 uA at tt
+(CI run of revision 55f80dc), against 264.7 uA before.
 
 The integrator sign-off (``signoff run signoff/liamash_int1.toml``) passes DRC, LVS and
-extraction, and its settling error on the extraction is at most 0.028% against 0.1%.
+extraction, and its settling error on the extraction is at most 0.028% at the locked corners
+against 0.1%. At ff, 85 C, 1.62 V it reads 0.157% (see the note on the amplifier well at the
+crossed corners).
