@@ -236,6 +236,10 @@ cwv2n v2n 0 10f
 .ic v(v1p)=0.9 v(v1n)=0.9 v(xint1.sump)=0.9 v(xint1.sumn)=0.9 v(xint1.xota.vctrl)=0.95
 .ic v(v2p)=0.9 v(v2n)=0.9 v(xint2.sump)=0.9 v(xint2.sumn)=0.9 v(xint2.xota.vctrl)=0.95
 
+* The switched wells of the loop copies start at the supply: at ss, -40 C, 1.98 V the operating
+* point of the ac runs found no solution by gmin or source stepping without it.
+.nodeset v(xs1a.xota.well)={vdd} v(xs1b.xota.well)={vdd} v(xs2a.xota.well)={vdd} v(xs2b.xota.well)={vdd} v(xg1.well)={vdd} v(xg2.well)={vdd}
+
 .control
 set num_threads=1
 save vdd v1p v1n v2p v2n phi2 xint1.sump xint1.sumn xint2.sump xint2.sumn vdd1#branch vdd2#branch voutp#branch voutn#branch
