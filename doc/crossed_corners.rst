@@ -72,8 +72,8 @@ bound is marked fail, and one that is absent from its log is marked missing.
    * - ota_dc_gain
      - ``ota.dc_gain_db``
      - >= 56 dB
-     - 65.4
-     - missing
+     - 65.5
+     - 69.9
      - 56.2
      - 69.8
      - 67.4
@@ -82,7 +82,7 @@ bound is marked fail, and one that is absent from its log is marked missing.
      - ``ota.phase_margin_deg``
      - >= 60 deg
      - 67.7
-     - missing
+     - 63.2
      - 65.6
      - 61.9
      - 61.9
@@ -91,7 +91,7 @@ bound is marked fail, and one that is absent from its log is marked missing.
      - ``ota.cmfb_phase_margin_deg``
      - >= 45 deg
      - 82
-     - missing
+     - 80.5
      - 85.6
      - 83.9
      - 82.1
@@ -232,7 +232,7 @@ bound is marked fail, and one that is absent from its log is marked missing.
      - -0.214
      - -0.121
 
-Made by ``make crossed`` on revision 2985996, from the logs in
+Made by ``make crossed`` on revision af68acb, from the logs in
 ``build/crossed/BENCH/spec/BENCH/CORNER``.
 
 Current into vcm

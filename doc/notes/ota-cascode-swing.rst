@@ -83,7 +83,7 @@ folding sources on the switched well of the amplifier and its low-threshold well
 notes on the amplifier current into an unpowered supply and on the amplifier well at the crossed
 corners). The locked corners and the crossing at 1.62 V come from the CI run of revision 55f80dc,
 and the crossed corners from ``make crossed`` on the same design (revision 2985996, logs in
-build/crossed/ota). Stage 2 is always simulated from its schematic. The phase margin is the worse
+build/crossed/ota), with ``ss_m40c_1v98`` from the rerun described below. Stage 2 is always simulated from its schematic. The phase margin is the worse
 of both amplifiers and both phases, and it is set by OTA1 at every corner.
 
 .. list-table::
@@ -131,6 +131,13 @@ of both amplifiers and both phases, and it is set by OTA1 at every corner.
      - 82.0
      - 326
      - 37.6
+   * - ``ss_m40c_1v98``
+     - 83.9 / 69.9 / 86.4
+     - 70.9 / 71.2 / 70.9
+     - 63.2
+     - 80.5
+     - 341
+     - 28.7
    * - ``ff_m40c_1v98``
      - 76.5 / 69.8 / 77.6
      - 70.1 / 70.4 / 70.1
@@ -153,10 +160,12 @@ of both amplifiers and both phases, and it is set by OTA1 at every corner.
      - 273
      - 30.7
 
-At ``ss_m40c_1v98`` the transient part read 83.9 / 69.9 / 86.4 dB (worked out from the levels in
-its log), but the operating point of the loop copies for the ac runs did not converge by gmin or
-source stepping, the transient fallback left the common-mode loop without a crossing, and the
-bench printed its error line and no figure.
+At ``ss_m40c_1v98`` the operating point of the loop copies for the ac runs first found no
+solution by gmin or source stepping, and the transient fallback left the common-mode loop without
+a crossing. The bench now sets the switched wells of the loop copies to the supply as a nodeset.
+The same make target then read 83.9 / 69.9 / 86.4 dB, 63.2 degrees and 80.5 degrees there
+(revision af68acb), and the ota runs of the locked corners and of the crossing at 1.62 V moved by
+at most 0.001 dB.
 
 OTA1 keeps at least 65.4 dB over +-0.3 V at the locked corners and at every crossing but
 ff_85c_1v62, where it reads 56.2 dB at the high end (44.0 dB before). That meets the 56 dB of

@@ -93,7 +93,7 @@ row on the extraction at every corner.
 
 | run | result |
 |---|---|
-| `make crossed`, six crossed corners (revision 2985996, the design of 55f80dc) | two misses. The settling error at ff, 85 C, 1.62 V is 0.157% against 0.1%, kept as the project row settling_error_ff_low_supply in signoff/pending. At ss, -40 C, 1.98 V the ota bench found no operating point for its ac runs, so that corner has no gain or phase-margin figure. Every other figure meets its bound: the lowest DC gain over the swing is 56.2 dB at ff, 85 C, 1.62 V, the lowest phase margin 61.9 deg, and the sampled input error 0.17 to 0.32% FS; doc/crossed_corners.rst |
+| `make crossed`, six crossed corners (revision 2985996, the design of 55f80dc; the ota bench again on af68acb with its nodeset) | one miss: the settling error at ff, 85 C, 1.62 V is 0.157% against 0.1%, kept as the project row settling_error_ff_low_supply in signoff/pending. Every other figure meets its bound: the lowest DC gain over the swing is 56.2 dB at ff, 85 C, 1.62 V, the lowest phase margin 61.9 deg, and the sampled input error 0.17 to 0.32% FS; doc/crossed_corners.rst |
 | `make vcm-well`, liamash_int1 as its schematic because the deck reads device currents (revision 55f80dc) | no mid-rail or DAC gate well carries more than 1.16 uA at its peak at ss_cold or ff_hot, in either power-up order or in overload. In both orders every one-clock mean of the vdd current is drawn from the supply, where the DAC gate wells on vdd returned up to 8.7 mA in one clock at ff_hot. While the supply ramps with the references up, the switches conduct between the powered pins: up to 2.2 mA in one clock from vrefp at ff_hot, and up to 471 uA into vcm at ss_cold |
 | `make swing-records`, 1024-clock sine records (revision 3654074, the design of 55f80dc) | -3 dBFS at ff_hot with 1.62 V: 68.2 dB, HD3 -68.8 dBc (68.4 dB and -69.7 dBc on af5c072, before the replica cascode bias). -1 dBFS at ss_cold: 68.6 dB, HD3 -70.2 dBc (67.2 dB and -67.8 dBc before); doc/crossed_corners.rst |
 | `make comparator-mismatch`, 30 samples at tt, schematic comparators and ladder (revision 39d69ed with uncommitted changes) | stage-1 threshold sigma 1.74 mV, flash 1.89 mV (plan: 3 mV) |
