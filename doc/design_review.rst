@@ -183,8 +183,10 @@ test that covers it now, or the pending entry that will.
      - The wells of all 20 DAC gates are on vrefp, which no terminal exceeds in either power-up
        order. In liamash_ota the folding sources and their diode sit on the amplifier's switched
        well, and a small pmos holds vbp at that well while vdd is at 0 V, so the folding sources
-       are off (doc/notes/dac-gate-wells.rst, ota-power-down.rst). The powerup bench reads at most
-       0.41 uA into an unpowered pin.
+       are off (doc/notes/dac-gate-wells.rst, ota-power-down.rst). That well pair is of
+       low-threshold devices, since a standard pair let the well float at ss_cold once it held
+       the folding sources (ota-well-pair.rst). The powerup bench reads at most 0.54 uA into an
+       unpowered pin.
      - project row powerup_unpowered_current (powerup bench, four operating points, at most 1 uA
        at every corner); the power-up runs of ``make vcm-well`` in both orders, with the reference
        and supply currents and the DAC gate junctions (doc/crossed_corners.rst)
@@ -201,10 +203,13 @@ test that covers it now, or the pending entry that will.
        temperature. The folding sources (W 96 um) and the cascodes (W 60 um) are wider, because
        no bias alone mended the former sizes. The bench prints the worst incremental gain at both
        ends and the centre of +-0.3 V for OTA1 and of +-0.4 V for OTA2
-       (doc/notes/ota-cascode-swing.rst).
-     - ota_dc_gain and the project row ota_dc_gain_ff_low_supply on the swing figure; the ota
-       bench at the six crossed corners (``make crossed``); the two 1024-clock records rerun after
-       the change, outside CI (doc/crossed_corners.rst)
+       (doc/notes/ota-cascode-swing.rst). At ff, 85 C, 1.62 V the gain over the swing reads
+       56.2 dB, but the largest step now settles to 0.157% there against 0.1%
+       (ota-well-pair.rst).
+     - ota_dc_gain and the project row ota_dc_gain_ff_low_supply on the swing figure; the
+       project row settling_error_ff_low_supply (pending); the ota bench at the six crossed
+       corners (``make crossed``); the two 1024-clock records rerun after the change, outside CI
+       (``make swing-records``, doc/crossed_corners.rst)
    * - 24
      - The specification names nfet_01v8, pfet_01v8 and cap_mim_m3_1 (and res_high_po). The
        mid-rail gates of both stages and the stage-2 well pair use nfet_01v8_lvt and
