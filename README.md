@@ -33,7 +33,8 @@ Y = z^-1 Y1 + (1 - z^-1) Y2, which cancels the stage-1 error and leaves the flas
 ## Results
 
 Every figure below comes from the CI run of revision 55f80dc (`make test`, which runs
-`signoff run signoff/liamash.toml`), unless the row names another run. That run ended green, with
+`signoff run signoff/liamash.toml`), unless the row names another run. The last CI run, of
+revision 1a4df89, gave the same figures. That run ended green, with
 SIGNOFF OPEN for liamash and SIGNOFF PASS for liamash_int1. The open rows of liamash are those of
 the model and the logic, not built yet, and the project row settling_error_ff_low_supply, which
 misses its bound (signoff/pending). In every bench that holds it, liamash_int1 is simulated from
@@ -105,12 +106,13 @@ With `set xtrtol=7` in the decks with the logic and `option klu` in the whole-co
 whole-core clock costs about the same with the logic as without it (doc/notes/sim-settings.rst).
 The sample bench is the exception: with KLU it took 17 times the Newton iterations of Sparse 1.3
 at ff_hot, so it solves with Sparse (doc/notes/sample-bench-cost.rst).
-The last whole `bash .ci/run`, on a clean clone of revision 55f80dc with an empty HOME, took
-1544 s (26 min) and passed. Four make targets outside CI (swing-records, crossed, vcm-well and
-code-extremes) ran beside it at the lowest scheduling priority, so they took the cores that CI
-left idle. The 1050-clock sine records with the logic took 22 to 23 minutes each (1.23 to 1.29 s
-a clock) and the 320-clock testmode records 6 minutes (about 1.1 s a clock). The longest job was
-the sine record at ss_cold. The runs of revision c1f0e83 took 2.4 to 2.6 s a sine clock and the
+The last whole `bash .ci/run`, on a clean clone of revision 1a4df89 with an empty HOME and
+nothing else on the 8-core machine, took 1484 s (25 min) and passed with the figures above (the
+ota rows moved by at most 0.001 dB with the nodeset of the ota bench). The 1050-clock sine records
+with the logic took 21.5 to 22.5 minutes each (1.23 to 1.28 s a clock) and the 320-clock
+testmode records 6 to 7 minutes (about 1.2 s a clock). The longest job was the sine record at
+tt. The run before it, on 55f80dc, took 1544 s with four make targets outside CI beside it at the
+lowest scheduling priority. The runs of revision c1f0e83 took 2.4 to 2.6 s a sine clock and the
 whole run 3866 s, on the same kind of machine but not the same machine. The agreement of the
 model will add 15 records of 272 clocks, about 4,100 clocks, or some 11 minutes on 8 cores at
 the rate measured here.
