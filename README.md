@@ -111,7 +111,7 @@ nothing else on the 8-core machine, took 1484 s (25 min) and passed with the fig
 ota rows moved by at most 0.001 dB with the nodeset of the ota bench). The 1050-clock sine records
 with the logic took 21.5 to 22.5 minutes each (1.23 to 1.28 s a clock) and the 320-clock
 testmode records 6 to 7 minutes (about 1.2 s a clock). The longest job was the sine record at
-tt. The run before it, on 55f80dc, took 1544 s with four make targets outside CI beside it at the
+ff_hot. The run before it, on 55f80dc, took 1544 s with four make targets outside CI beside it at the
 lowest scheduling priority. The runs of revision c1f0e83 took 2.4 to 2.6 s a sine clock and the
 whole run 3866 s, on the same kind of machine but not the same machine. The agreement of the
 model will add 15 records of 272 clocks, about 4,100 clocks, or some 11 minutes on 8 cores at
