@@ -64,3 +64,30 @@ falls below 56 dB. The first stack is kept, with the low-threshold well pair. It
 ff, 85 C, 1.62 V stays at 0.157% against 0.1%, and it is kept as the project row
 settling_error_ff_low_supply, which stands in signoff/pending with that figure. The coupling
 behind the slow tail was not traced.
+
+Trace of the slow tail
+----------------------
+
+The settle run of CI at ff_hot with 1.62 V (revision 1a4df89) was repeated with the cascode bias
+nodes saved, on the extraction and on the schematic. In both, the largest step kicks vcp, the
+gate of the pmos cascodes, upwards through their gate capacitance as the fold nodes move. On the
+schematic the kick is 34 mV and it has decayed to 6 mV at the end of phi2 (a time constant near
+25 ns). On the extraction it is 55 mV and it decays with a time constant near 100 ns, so 15 mV are
+left at the end of phi2. The output then drifts with vcp by about 0.03 V/V on the extraction and
+0.01 V/V on the schematic, which is the 0.157% against 0.017%.
+
+The same deck was rerun with parts of the extracted wiring removed from the netlist (scratch
+runs only, the layout unchanged):
+
+===========================================================  ===============
+extracted wiring capacitance removed                          settling error
+===========================================================  ===============
+none                                                          0.157%
+vcn to vcp (51 fF)                                            0.152%
+every coupling of vcp and vcr to a signal or bias net         0.120%
+every coupling between two nets of the amplifier               0.143%
+all of it                                                     0.029%
+===========================================================  ===============
+
+No single coupling carries the tail. It comes from the wiring load as a whole, which lengthens the
+slewing and with it the kick on vcp. The replica stack was not changed again.
