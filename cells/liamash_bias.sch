@@ -4,143 +4,177 @@ K {}
 V {}
 S {}
 E {}
-T {beta multiplier} -40 -860 0 0 0.3 0.3 {}
-T {outputs} 1360 -860 0 0 0.3 0.3 {}
-T {start-up} 2760 -860 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -700 0 0 {name=M5 L=1 W=48 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -670 0 0 {name=lm5d lab=pdrain1}
-C {lab_pin.sym} -20 -700 0 0 {name=lm5g lab=pgate}
-C {lab_pin.sym} 20 -730 0 0 {name=lm5s lab=vdd}
-C {lab_pin.sym} 20 -700 0 0 {name=lm5b lab=vdd}
-T {W x L = 48 um2 for matching of the output copies} 50 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=M9 L=1 W=3 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -470 0 0 {name=lm9d lab=ncascode}
-C {lab_pin.sym} -20 -500 0 0 {name=lm9g lab=vss}
-C {lab_pin.sym} 20 -530 0 0 {name=lm9s lab=pdrain1}
-C {lab_pin.sym} 20 -500 0 0 {name=lm9b lab=vdd}
-T {gate at vss: the source settles near 1.33 V, leaving M5 to M8 0.28 V at ss_cold} 50 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -300 0 0 {name=R2 W=0.35 L=29 model=res_high_po mult=1 spiceprefix=X}
-C {lab_pin.sym} 0 -330 0 0 {name=lr2p lab=ncascode}
-C {lab_pin.sym} 0 -270 0 0 {name=lr2m lab=ngate}
-C {lab_pin.sym} -20 -300 0 0 {name=lr2b lab=vss}
-T {0.15 V at 5 uA biases the NMOS cascodes} 30 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M3 L=1 W=8 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -130 0 0 {name=lm3d lab=ngate}
-C {lab_pin.sym} -20 -100 0 0 {name=lm3g lab=ncascode}
-C {lab_pin.sym} 20 -70 0 0 {name=lm3s lab=ndrain1}
-C {lab_pin.sym} 20 -100 0 0 {name=lm3b lab=vss}
-T {W/L = 8 leaves M1 and M2 about 0.2 V of drain voltage} 50 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M1 L=2 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 70 0 0 {name=lm1d lab=ndrain1}
-C {lab_pin.sym} -20 100 0 0 {name=lm1g lab=ngate}
-C {lab_pin.sym} 20 130 0 0 {name=lm1s lab=vss}
-C {lab_pin.sym} 20 100 0 0 {name=lm1b lab=vss}
-T {W/L = 1: Vov near 0.17 V at 5 uA} 50 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -700 0 0 {name=M6 L=1 W=48 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 -670 0 0 {name=lm6d lab=pdrain2}
-C {lab_pin.sym} 680 -700 0 0 {name=lm6g lab=pgate}
-C {lab_pin.sym} 720 -730 0 0 {name=lm6s lab=vdd}
-C {lab_pin.sym} 720 -700 0 0 {name=lm6b lab=vdd}
-T {as M5} 750 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -500 0 0 {name=M10 L=1 W=3 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 -470 0 0 {name=lm10d lab=pgate}
-C {lab_pin.sym} 680 -500 0 0 {name=lm10g lab=vss}
-C {lab_pin.sym} 720 -530 0 0 {name=lm10s lab=pdrain2}
-C {lab_pin.sym} 720 -500 0 0 {name=lm10b lab=vdd}
-T {as M9} 750 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -100 0 0 {name=M4 L=1 W=8 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 -130 0 0 {name=lm4d lab=pgate}
-C {lab_pin.sym} 680 -100 0 0 {name=lm4g lab=ncascode}
-C {lab_pin.sym} 720 -70 0 0 {name=lm4s lab=ndrain2}
-C {lab_pin.sym} 720 -100 0 0 {name=lm4b lab=vss}
-T {as M3} 750 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=M2 L=2 W=8 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 70 0 0 {name=lm2d lab=ndrain2}
-C {lab_pin.sym} 680 100 0 0 {name=lm2g lab=ngate}
-C {lab_pin.sym} 720 130 0 0 {name=lm2s lab=nsource2}
-C {lab_pin.sym} 720 100 0 0 {name=lm2b lab=vss}
-T {4 x M1, so K = 4} 750 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 300 0 0 {name=R1 W=0.5 L=28.9 model=res_high_po mult=1 spiceprefix=X}
-C {lab_pin.sym} 700 270 0 0 {name=lr1p lab=nsource2}
-C {lab_pin.sym} 700 330 0 0 {name=lr1m lab=vss}
-C {lab_pin.sym} 680 300 0 0 {name=lr1b lab=vss}
-T {L set in simulation for 5 uA at tt} 730 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -700 0 0 {name=M7 L=1 W=48 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 -670 0 0 {name=lm7d lab=pdrain3}
-C {lab_pin.sym} 1380 -700 0 0 {name=lm7g lab=pgate}
-C {lab_pin.sym} 1420 -730 0 0 {name=lm7s lab=vdd}
-C {lab_pin.sym} 1420 -700 0 0 {name=lm7b lab=vdd}
-T {as M5: 5 uA} 1450 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -500 0 0 {name=M11 L=1 W=3 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 -470 0 0 {name=lm11d lab=ibias1}
-C {lab_pin.sym} 1380 -500 0 0 {name=lm11g lab=vss}
-C {lab_pin.sym} 1420 -530 0 0 {name=lm11s lab=pdrain3}
-C {lab_pin.sym} 1420 -500 0 0 {name=lm11b lab=vdd}
-T {as M9} 1450 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -700 0 0 {name=M8 L=1 W=31.6 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 -670 0 0 {name=lm8d lab=pdrain4}
-C {lab_pin.sym} 2080 -700 0 0 {name=lm8g lab=pgate}
-C {lab_pin.sym} 2120 -730 0 0 {name=lm8s lab=vdd}
-C {lab_pin.sym} 2120 -700 0 0 {name=lm8b lab=vdd}
-T {W set in simulation for 3.33 uA, near 2/3 of M5} 2150 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -500 0 0 {name=M12 L=1 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 -470 0 0 {name=lm12d lab=ibias2}
-C {lab_pin.sym} 2080 -500 0 0 {name=lm12g lab=vss}
-C {lab_pin.sym} 2120 -530 0 0 {name=lm12s lab=pdrain4}
-C {lab_pin.sym} 2120 -500 0 0 {name=lm12b lab=vdd}
-T {2/3 of M9} 2150 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 -700 0 0 {name=M13 L=8 W=0.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 -670 0 0 {name=lm13d lab=kick}
-C {lab_pin.sym} 2780 -700 0 0 {name=lm13g lab=ncascode}
-C {lab_pin.sym} 2820 -730 0 0 {name=lm13s lab=vdd}
-C {lab_pin.sym} 2820 -700 0 0 {name=lm13b lab=vdd}
-T {long and weak: under 0.1 uA once ncascode is up} 2850 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 100 0 0 {name=M14 L=1 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 70 0 0 {name=lm14d lab=kick}
-C {lab_pin.sym} 2780 100 0 0 {name=lm14g lab=ngate}
-C {lab_pin.sym} 2820 130 0 0 {name=lm14s lab=vss}
-C {lab_pin.sym} 2820 100 0 0 {name=lm14b lab=vss}
-T {sinks microamps once ngate is up} 2850 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 -300 0 0 {name=M15 L=0.5 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 -330 0 0 {name=lm15d lab=pgate}
-C {lab_pin.sym} 2780 -300 0 0 {name=lkick lab=kick}
-C {lab_pin.sym} 2820 -270 0 0 {name=lm15s lab=vss}
-C {lab_pin.sym} 2820 -300 0 0 {name=lm15b lab=vss}
-T {pulls pgate down until the core runs} 2850 -320 0 0 0.2 0.2 {}
-C {capa.sym} 3600 -700 0 0 {name=C1 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 3600 -730 0 0 {name=lc1p lab=ngate}
-C {lab_pin.sym} 3600 -670 0 0 {name=lc1m lab=vss}
-C {capa.sym} 3800 -700 0 0 {name=C2 m=1 value=3f lvs_ignore=open}
-C {lab_pin.sym} 3800 -730 0 0 {name=lc2p lab=ncascode}
-C {lab_pin.sym} 3800 -670 0 0 {name=lc2m lab=vss}
-C {capa.sym} 4000 -700 0 0 {name=C3 m=1 value=4f lvs_ignore=open}
-C {lab_pin.sym} 4000 -730 0 0 {name=lc3p lab=pgate}
-C {lab_pin.sym} 4000 -670 0 0 {name=lc3m lab=vss}
-C {capa.sym} 4200 -700 0 0 {name=C4 m=1 value=1f lvs_ignore=open}
-C {lab_pin.sym} 4200 -730 0 0 {name=lc4p lab=ndrain1}
-C {lab_pin.sym} 4200 -670 0 0 {name=lc4m lab=vss}
-C {capa.sym} 4400 -700 0 0 {name=C5 m=1 value=1f lvs_ignore=open}
-C {lab_pin.sym} 4400 -730 0 0 {name=lc5p lab=ndrain2}
-C {lab_pin.sym} 4400 -670 0 0 {name=lc5m lab=vss}
-C {capa.sym} 4600 -700 0 0 {name=C6 m=1 value=1f lvs_ignore=open}
-C {lab_pin.sym} 4600 -730 0 0 {name=lc6p lab=nsource2}
-C {lab_pin.sym} 4600 -670 0 0 {name=lc6m lab=vss}
-C {capa.sym} 3600 -400 0 0 {name=C7 m=1 value=1f lvs_ignore=open}
-C {lab_pin.sym} 3600 -430 0 0 {name=lc7p lab=pdrain1}
-C {lab_pin.sym} 3600 -370 0 0 {name=lc7m lab=vss}
-C {capa.sym} 3800 -400 0 0 {name=C8 m=1 value=1f lvs_ignore=open}
-C {lab_pin.sym} 3800 -430 0 0 {name=lc8p lab=pdrain2}
-C {lab_pin.sym} 3800 -370 0 0 {name=lc8m lab=vss}
-C {capa.sym} 4000 -400 0 0 {name=C9 m=1 value=1f lvs_ignore=open}
-C {lab_pin.sym} 4000 -430 0 0 {name=lc9p lab=pdrain3}
-C {lab_pin.sym} 4000 -370 0 0 {name=lc9m lab=vss}
-C {capa.sym} 4200 -400 0 0 {name=C10 m=1 value=1f lvs_ignore=open}
-C {lab_pin.sym} 4200 -430 0 0 {name=lc10p lab=pdrain4}
-C {lab_pin.sym} 4200 -370 0 0 {name=lc10m lab=vss}
-C {capa.sym} 4400 -400 0 0 {name=C11 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 4400 -430 0 0 {name=lc11p lab=kick}
-C {lab_pin.sym} 4400 -370 0 0 {name=lc11m lab=vss}
-C {iopin.sym} -500 -700 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -500 -680 0 0 {name=p2 lab=vss}
-C {opin.sym} -500 -660 0 0 {name=p3 lab=ibias1}
-C {opin.sym} -500 -640 0 0 {name=p4 lab=ibias2}
+C {iopin.sym} -900 -800 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -900 100 0 1 {name=p2 lab=vss}
+C {opin.sym} 1100 -380 0 0 {name=p3 lab=ibias1}
+C {opin.sym} 1100 -420 0 0 {name=p4 lab=ibias2}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -700 0 1 {name=M5 L=1 W=48 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -560 0 1 {name=M9 L=1 W=3 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} -220 -420 0 0 {name=R2 W=0.35 L=29 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -200 -280 0 1 {name=M3 L=1 W=8 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -200 -140 0 1 {name=M1 L=2 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -700 0 0 {name=M6 L=1 W=48 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -560 0 0 {name=M10 L=1 W=3 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -280 0 0 {name=M4 L=1 W=8 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -140 0 0 {name=M2 L=2 W=8 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 220 0 0 0 {name=R1 W=0.5 L=28.9 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 520 -700 0 0 {name=M7 L=1 W=48 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 520 -560 0 0 {name=M11 L=1 W=3 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 780 -700 0 0 {name=M8 L=1 W=31.6 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 780 -560 0 0 {name=M12 L=1 W=2 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -660 -700 0 0 {name=M13 L=8 W=0.5 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -660 -140 0 0 {name=M14 L=1 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -500 -280 0 0 {name=M15 L=0.5 W=1 nf=1 mult=1 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {capa.sym} -580 440 0 0 {name=C1 m=1 value=3f lvs_ignore=open}
+C {capa.sym} -460 440 0 0 {name=C2 m=1 value=3f lvs_ignore=open}
+C {capa.sym} -340 440 0 0 {name=C3 m=1 value=4f lvs_ignore=open}
+C {capa.sym} -220 440 0 0 {name=C4 m=1 value=1f lvs_ignore=open}
+C {capa.sym} -100 440 0 0 {name=C5 m=1 value=1f lvs_ignore=open}
+C {capa.sym} 20 440 0 0 {name=C6 m=1 value=1f lvs_ignore=open}
+C {capa.sym} 140 440 0 0 {name=C7 m=1 value=1f lvs_ignore=open}
+C {capa.sym} 260 440 0 0 {name=C8 m=1 value=1f lvs_ignore=open}
+C {capa.sym} 380 440 0 0 {name=C9 m=1 value=1f lvs_ignore=open}
+C {capa.sym} 500 440 0 0 {name=C10 m=1 value=1f lvs_ignore=open}
+C {capa.sym} 620 440 0 0 {name=C11 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} -250 -700 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} -250 -560 0 0 {name=l2 lab=vdd}
+C {lab_pin.sym} -250 -280 0 0 {name=l3 lab=vss}
+C {lab_pin.sym} -250 -140 0 0 {name=l4 lab=vss}
+C {lab_pin.sym} 250 -700 0 1 {name=l5 lab=vdd}
+C {lab_pin.sym} 250 -560 0 1 {name=l6 lab=vdd}
+C {lab_pin.sym} 250 -280 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 250 -140 0 1 {name=l8 lab=vss}
+C {lab_pin.sym} -240 -420 0 0 {name=l9 lab=vss}
+C {lab_pin.sym} 200 0 0 0 {name=l10 lab=vss}
+C {lab_wire.sym} -220 -620 1 0 {name=l11 lab=pdrain1}
+C {lab_wire.sym} -160 -490 0 0 {name=l12 lab=ncascode}
+C {lab_wire.sym} -220 -350 1 0 {name=l13 lab=ngate}
+C {lab_wire.sym} -220 -200 1 0 {name=l14 lab=ndrain1}
+C {lab_wire.sym} 220 -620 1 0 {name=l15 lab=pdrain2}
+C {lab_wire.sym} 160 -420 0 0 {name=l16 lab=pgate}
+C {lab_wire.sym} 220 -200 1 0 {name=l17 lab=ndrain2}
+C {lab_wire.sym} 220 -70 1 0 {name=l18 lab=nsource2}
+C {lab_pin.sym} -180 -560 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} 180 -560 0 0 {name=l20 lab=vss}
+C {lab_pin.sym} -180 -140 0 1 {name=l21 lab=ngate}
+C {lab_pin.sym} 180 -140 0 0 {name=l22 lab=ngate}
+C {lab_pin.sym} 500 -700 0 0 {name=l23 lab=pgate}
+C {lab_pin.sym} 500 -560 0 0 {name=l24 lab=vss}
+C {lab_pin.sym} 570 -700 0 1 {name=l25 lab=vdd}
+C {lab_pin.sym} 570 -560 0 1 {name=l26 lab=vdd}
+C {lab_wire.sym} 540 -620 1 0 {name=l27 lab=pdrain3}
+C {lab_pin.sym} 760 -700 0 0 {name=l28 lab=pgate}
+C {lab_pin.sym} 760 -560 0 0 {name=l29 lab=vss}
+C {lab_pin.sym} 830 -700 0 1 {name=l30 lab=vdd}
+C {lab_pin.sym} 830 -560 0 1 {name=l31 lab=vdd}
+C {lab_wire.sym} 800 -620 1 0 {name=l32 lab=pdrain4}
+C {lab_pin.sym} -680 -700 0 0 {name=l33 lab=ncascode}
+C {lab_pin.sym} -610 -700 0 1 {name=l34 lab=vdd}
+C {lab_pin.sym} -680 -140 0 0 {name=l35 lab=ngate}
+C {lab_pin.sym} -610 -140 0 1 {name=l36 lab=vss}
+C {lab_pin.sym} -450 -280 0 1 {name=l37 lab=vss}
+C {lab_wire.sym} -640 -480 1 0 {name=l38 lab=kick}
+C {lab_pin.sym} -480 -360 1 0 {name=l39 lab=pgate}
+C {lab_pin.sym} -580 410 1 0 {name=l40 lab=ngate}
+C {lab_pin.sym} -580 470 3 0 {name=l41 lab=vss}
+C {lab_pin.sym} -460 410 1 0 {name=l42 lab=ncascode}
+C {lab_pin.sym} -460 470 3 0 {name=l43 lab=vss}
+C {lab_pin.sym} -340 410 1 0 {name=l44 lab=pgate}
+C {lab_pin.sym} -340 470 3 0 {name=l45 lab=vss}
+C {lab_pin.sym} -220 410 1 0 {name=l46 lab=ndrain1}
+C {lab_pin.sym} -220 470 3 0 {name=l47 lab=vss}
+C {lab_pin.sym} -100 410 1 0 {name=l48 lab=ndrain2}
+C {lab_pin.sym} -100 470 3 0 {name=l49 lab=vss}
+C {lab_pin.sym} 20 410 1 0 {name=l50 lab=nsource2}
+C {lab_pin.sym} 20 470 3 0 {name=l51 lab=vss}
+C {lab_pin.sym} 140 410 1 0 {name=l52 lab=pdrain1}
+C {lab_pin.sym} 140 470 3 0 {name=l53 lab=vss}
+C {lab_pin.sym} 260 410 1 0 {name=l54 lab=pdrain2}
+C {lab_pin.sym} 260 470 3 0 {name=l55 lab=vss}
+C {lab_pin.sym} 380 410 1 0 {name=l56 lab=pdrain3}
+C {lab_pin.sym} 380 470 3 0 {name=l57 lab=vss}
+C {lab_pin.sym} 500 410 1 0 {name=l58 lab=pdrain4}
+C {lab_pin.sym} 500 470 3 0 {name=l59 lab=vss}
+C {lab_pin.sym} 620 410 1 0 {name=l60 lab=kick}
+C {lab_pin.sym} 620 470 3 0 {name=l61 lab=vss}
+N -220 -700 -250 -700 {}
+N -220 -560 -250 -560 {}
+N -220 -280 -250 -280 {}
+N -220 -140 -250 -140 {}
+N 220 -700 250 -700 {}
+N 220 -560 250 -560 {}
+N 220 -280 250 -280 {}
+N 220 -140 250 -140 {}
+N -220 -730 -220 -800 {}
+N 220 -730 220 -800 {}
+N -220 -110 -220 100 {}
+N 220 30 220 100 {}
+N -220 -670 -220 -620 {}
+N -220 -620 -220 -590 {}
+N -220 -530 -220 -490 {}
+N -220 -490 -220 -450 {}
+N -220 -490 -160 -490 {}
+N -160 -490 -100 -490 {}
+N -100 -490 -100 -280 {}
+N -220 -390 -220 -350 {}
+N -220 -350 -220 -310 {}
+N -220 -250 -220 -200 {}
+N -220 -200 -220 -170 {}
+N 220 -670 220 -620 {}
+N 220 -620 220 -590 {}
+N 220 -530 220 -420 {}
+N 220 -420 220 -310 {}
+N 220 -420 160 -420 {}
+N 160 -420 100 -420 {}
+N 100 -420 100 -700 {}
+N 220 -250 220 -200 {}
+N 220 -200 220 -170 {}
+N 220 -110 220 -70 {}
+N 220 -70 220 -30 {}
+N -180 -700 100 -700 {}
+N 100 -700 180 -700 {}
+N -180 -280 -100 -280 {}
+N -100 -280 180 -280 {}
+N 540 -700 570 -700 {}
+N 540 -560 570 -560 {}
+N 540 -730 540 -800 {}
+N 540 -670 540 -620 {}
+N 540 -620 540 -590 {}
+N 540 -530 540 -380 {}
+N 540 -380 1100 -380 {}
+N 800 -700 830 -700 {}
+N 800 -560 830 -560 {}
+N 800 -730 800 -800 {}
+N 800 -670 800 -620 {}
+N 800 -620 800 -590 {}
+N 800 -530 800 -420 {}
+N 800 -420 1100 -420 {}
+N -640 -700 -610 -700 {}
+N -640 -140 -610 -140 {}
+N -480 -280 -450 -280 {}
+N -640 -730 -640 -800 {}
+N -640 -110 -640 100 {}
+N -480 -250 -480 100 {}
+N -640 -670 -640 -480 {}
+N -640 -480 -640 -280 {}
+N -640 -280 -640 -170 {}
+N -640 -280 -520 -280 {}
+N -480 -310 -480 -360 {}
+N -640 -800 -220 -800 {}
+N -220 -800 220 -800 {}
+N 220 -800 540 -800 {}
+N 540 -800 800 -800 {}
+N -640 100 -480 100 {}
+N -480 100 -220 100 {}
+N -220 100 220 100 {}
+N -900 -800 -640 -800 {}
+N -900 100 -640 100 {}
+T {beta multiplier} -320 -900 0 0 0.3 0.3 {}
+T {outputs} 480 -900 0 0 0.3 0.3 {}
+T {start-up} -720 -900 0 0 0.3 0.3 {}
+T {M5 to M8: W*L 48 um2 for matching of the output copies, M7 gives 5 uA, M8 W set in simulation for 3.33 uA, near 2/3 of M5} -720 180 0 0 0.2 0.2 {}
+T {M9 to M12: gates at vss, the sources settle near 1.33 V and leave M5 to M8 0.28 V at ss_cold, M12 2/3 of M9} -720 200 0 0 0.2 0.2 {}
+T {R2: 0.15 V at 5 uA biases the nmos cascodes, M3 and M4 at W/L 8 leave M1 and M2 about 0.2 V of drain voltage} -720 220 0 0 0.2 0.2 {}
+T {M1: W/L 1, Vov near 0.17 V at 5 uA, M2 4 x M1 so K = 4, R1 L set in simulation for 5 uA at tt} -720 240 0 0 0.2 0.2 {}
+T {M13: long and weak, under 0.1 uA once ncascode is up, M14 sinks microamps once ngate is up, M15 pulls pgate down until the core runs} -720 260 0 0 0.2 0.2 {}
+T {wire loads} -720 340 0 0 0.3 0.3 {}
