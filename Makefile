@@ -19,9 +19,10 @@ build/xschem/%.spice: cells/%.sch
 
 include $(wildcard mk/*.mk)
 
-# whole core at the typical corner, printing its SNDR
+# whole core at the typical corner, printing its SNDR, then the model's SNDR at the same corner
 main: all
-	signoff sim signoff/liamash.toml sine --corner tt
+	signoff sim signoff/liamash.toml sine --corner tt --out build/signoff/main-sine
+	signoff sim signoff/liamash.toml model --corner tt --out build/signoff/main-model
 
 # one bench at one corner while designing
 bench: all
