@@ -7,7 +7,7 @@ import subprocess
 
 import numpy as np
 
-from liamash import waves
+from liamash import loop, waves
 from liamash.worst import read_figures
 
 DECKS = "benches/model"
@@ -219,11 +219,13 @@ def clock_ends(time, phi2, vdd, clocks):
     return ends
 
 
-def gain_parameters(table, vdd, g1):
+def gain_parameters(table, vdd, g1, a):
     """DC gains of both amplifiers, as in the ota bench, and the stage-1 offset from the holds.
 
     Each level is held for two clocks at zero input, so its drift over those clocks is 2 g1
-    times the input-referred offset; the mean over levels of both signs cancels the leak.
+    times the input-referred offset; the mean over levels of both signs cancels the leak. The
+    levels scale with the coefficients read from the netlists, so that a wrong capacitor reaches
+    the model rather than stopping the run.
     """
     clocks = sorted(set(STAGE1_LEVELS) | {k - 2 for k in STAGE1_LEVELS})
     ends = clock_ends(table["time"], table["phi2"], vdd, clocks)
@@ -232,9 +234,11 @@ def gain_parameters(table, vdd, g1):
     v1, err1, v2, err2 = read["v1"], read["err1"], read["v2"], read["err2"]
     sense2 = 1.0 if v2[18] > 0 else -1.0
     for k, target in STAGE1_LEVELS.items():
+        target *= g1 / loop.G1
         if abs(v1[k] - target) > 0.05:
             raise BlockError(f"stage 1 at {v1[k]:.4f} V at clock {k}, {target} V expected")
     for k, target in STAGE2_LEVELS.items():
+        target *= a / loop.A
         if abs(sense2 * v2[k] - target) > 0.067:
             raise BlockError(f"stage 2 at {v2[k]:.4f} V at clock {k}, {target:.4f} V expected")
 

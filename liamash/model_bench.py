@@ -65,7 +65,7 @@ def measure(noise=True):
         logs[name] = blocks.simulate(deck, folder)
 
     gain = blocks.gain_parameters(
-        blocks.read_table(folder, "gain.txt", ["phi2", "v1", "err1", "v2", "err2"]), vdd, g1)
+        blocks.read_table(folder, "gain.txt", ["phi2", "v1", "err1", "v2", "err2"]), vdd, g1, a)
     settle = blocks.settle_parameters(
         blocks.read_table(folder, "settle.txt", ["phi2", "phi2d", "v1", "v2"]), vdd)
     thresholds, hysteresis = blocks.comparator_parameters(logs["comparator"])

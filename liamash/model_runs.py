@@ -8,7 +8,7 @@ import numpy as np
 from liamash import loop, model, spectrum
 from liamash.model_bench import PARAMETERS, load_parameters
 
-LEVELS = list(range(-80, -5, 5)) + [-3, -2, -1, 0]
+LEVELS = list(range(-80, 0, 5)) + [-3, -2, -1, 0]
 CLOCK_HZ = 8e6
 FLUSH = 16
 SUM = 256
@@ -21,6 +21,13 @@ def corner_parameters(runs, corner):
     if len(paths) != 1:
         raise ValueError(f"no parameters of a model run at {corner} under {runs}")
     return load_parameters(paths[0])
+
+
+def worst_corner(figures):
+    """The corner of the lowest SNDR."""
+    if not figures:
+        raise ValueError("no corners to pick from")
+    return min(figures, key=figures.get)
 
 
 def amplitude_sweep(parameters, levels=LEVELS, clocks=model.CLOCKS):
@@ -90,7 +97,7 @@ def main(argv=None):
                 plot_amplitude(curves, args.png)
         elif args.what == "spectrum":
             figures = {c: model.sndr_db(corner_parameters(args.runs, c)) for c in corners}
-            worst = min(figures, key=figures.get)
+            worst = worst_corner(figures)
             samples = model.record(corner_parameters(args.runs, worst), model.LEVEL_DBFS)
             print(", ".join(f"{c} {figures[c]:.2f} dB" for c in corners) + f"; worst corner {worst}")
             if args.png:

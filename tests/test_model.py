@@ -4,7 +4,7 @@ import os
 import numpy as np
 import pytest
 
-from liamash import blocks, loop, model, worst
+from liamash import blocks, loop, model, model_runs, worst
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -85,6 +85,10 @@ def test_worst_corner_in_both_orders():
     assert worst.pick_worst([66.0, 58.4, 61.2], "min") == 58.4
     assert worst.pick_worst([0.31, 0.72], "max") == 0.72
     assert worst.pick_worst([0.72, 0.31], "max") == 0.72
+    assert model_runs.worst_corner({"tt": 69.1, "ss_cold": 66.4}) == "ss_cold"
+    assert model_runs.worst_corner({"ss_cold": 66.4, "tt": 69.1}) == "ss_cold"
+    with pytest.raises(ValueError):
+        model_runs.worst_corner({})
 
 
 def read_case(name):
@@ -185,11 +189,11 @@ def gain_table(gain, offset, g1=0.25):
 
 
 def test_gain_run_reads_gain_and_offset():
-    result = blocks.gain_parameters(gain_table(2000, 2e-3), 1.8, 0.25)
+    result = blocks.gain_parameters(gain_table(2000, 2e-3), 1.8, 0.25, 2.0)
     assert result["gain1_db"] == pytest.approx(20 * math.log10(2000), abs=0.1)
     assert result["gain2_db"] == pytest.approx(20 * math.log10(4000), abs=0.1)
     assert result["offset1_v"] == pytest.approx(2e-3, rel=0.02)
-    assert blocks.gain_parameters(gain_table(2000, -1e-3), 1.8, 0.25)["offset1_v"] \
+    assert blocks.gain_parameters(gain_table(2000, -1e-3), 1.8, 0.25, 2.0)["offset1_v"] \
         == pytest.approx(-1e-3, rel=0.02)
 
 
@@ -197,7 +201,13 @@ def test_gain_run_off_its_levels_fails():
     table = gain_table(2000, 0.0)
     table["v1"] = 2 * table["v1"]
     with pytest.raises(blocks.BlockError):
-        blocks.gain_parameters(table, 1.8, 0.25)
+        blocks.gain_parameters(table, 1.8, 0.25, 2.0)
+    table = gain_table(2000, 0.0)
+    table["v2"] = table["v2"] / 2
+    with pytest.raises(blocks.BlockError):
+        blocks.gain_parameters(table, 1.8, 0.25, 2.0)
+    assert blocks.gain_parameters(table, 1.8, 0.25, 1.0)["gain2_db"] \
+        == pytest.approx(20 * math.log10(2000), abs=0.1)
 
 
 def test_missing_figure_fails():
@@ -221,3 +231,29 @@ def test_settle_run_reads_the_error_at_the_window():
     after = result["window_s"] - (0.3 - 20e6 * 5e-9) / 20e6
     assert result["stage1"]["error"] == pytest.approx(20e6 * 5e-9 * math.exp(-after / 5e-9) / 0.3, rel=0.05)
     assert result["stage2"]["error"] == pytest.approx(math.exp(-result["window_s"] / 12e-9), rel=0.05)
+
+
+def test_test_code_of_the_ideal_loop():
+    # +FS/4 sums to about 256 x 3 / 4 = 192 within its end terms, and zero to about 0
+    ideal = model.Parameters.ideal()
+    assert abs(model_runs.test_code(ideal, 0.25) - 192) <= 6
+    assert abs(model_runs.test_code(ideal, 0.0)) <= 6
+    shifted = model.Parameters(**{**ideal.__dict__, "offset1": 0.02})
+    assert model_runs.test_code(shifted, 0.0) == pytest.approx(256 * 3 * 0.02, abs=6)
+
+
+def test_parameters_file_round_trip_and_garbled(tmp_path):
+    import dataclasses
+    import json
+    from liamash.model_bench import load_parameters
+    path = tmp_path / "parameters.json"
+    values = dataclasses.asdict(model.Parameters.ideal())
+    path.write_text(json.dumps(values))
+    assert load_parameters(str(path)) == model.Parameters.ideal()
+    del values["tau2"]
+    path.write_text(json.dumps(values))
+    with pytest.raises(ValueError):
+        load_parameters(str(path))
+    path.write_text("{")
+    with pytest.raises(ValueError):
+        load_parameters(str(path))
