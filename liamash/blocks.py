@@ -256,12 +256,13 @@ def gain_parameters(table, vdd, g1, a):
             "offset1_v": float(np.mean(drifts)) / g1}
 
 
-def step_response(time, wave, start, final_time, high, low):
+def step_response(time, wave, summing, start, final_time, high, low):
     """Slew rate and time constant of one settling step.
 
     The slew rate is the mean slope between 20% and 60% of the travel, which skips the
     capacitive jump at the start. The time constant is fitted to the logarithm of the error
-    between `high` and `low` shares of the step.
+    between `high` and `low` shares of the step, and the feedback factor to the summing-node
+    difference against the output error over the same points.
     """
     v_start = float(np.interp(start, time, wave))
     v_final = float(np.interp(final_time, time, wave))
@@ -295,8 +296,12 @@ def step_response(time, wave, start, final_time, high, low):
     slope = np.polyfit(t[segment], np.log(np.maximum(error[segment], 1e-12)), 1)[0]
     if not slope < 0:
         raise BlockError("the settling tail does not decay")
+    short = (v_final - wave[inside])[segment]
+    feedback = abs(np.polyfit(short, summing[inside][segment], 1)[0])
+    if not 0 < feedback < 1:
+        raise BlockError(f"feedback factor {feedback:.3f} read from the settling tail")
     return {"step_v": step, "slew_v_per_s": slew, "tau_s": -1 / slope, "v_start": v_start,
-            "v_final": v_final}
+            "v_final": v_final, "feedback": feedback}
 
 
 def settle_parameters(table, vdd):
@@ -315,8 +320,8 @@ def settle_parameters(table, vdd):
     final_time = step_rise[0] + 2.4 * PERIOD
     if time[-1] < final_time:
         raise BlockError("the settle run ends before the held value")
-    stage1 = step_response(time, table["v1"], step_rise[0], final_time, 0.05, 0.001)
-    stage2 = step_response(time, table["v2"], step_rise[0], final_time, 0.05, 0.005)
+    stage1 = step_response(time, table["v1"], table["x1"], step_rise[0], final_time, 0.05, 0.001)
+    stage2 = step_response(time, table["v2"], table["x2"], step_rise[0], final_time, 0.05, 0.005)
     for stage, name in ((stage1, "v1"), (stage2, "v2")):
         at_window = float(np.interp(step_rise[0] + window, time, table[name]))
         stage["error"] = (stage["v_final"] - at_window) / stage["step_v"]

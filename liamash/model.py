@@ -17,7 +17,9 @@ step s follows a slew limit SR and a time constant tau over the phi2 window T: s
 while |s| <= SR tau, otherwise the output slews for |s| / SR - tau and leaves
 sign(s) SR tau exp(-(T - t_slew) / tau). The time constant is the one with which this form
 gives the error that the settle run leaves after its largest step, for the slew rate of that
-step.
+step. Only part of that output error stays in the integrator: the sampling capacitors leave
+with the charge beta x s_out, and in phi1 the amplifier settles the rest out, so the state keeps
+beta G s_out with beta the feedback factor of phi2. The comparators see the state.
 
 The noise is an estimate from .noise and kT/C, since ngspice has no periodic noise analysis and
 its devices are silent in transient: the sampling noise 2 kT / Cs1 of phi1 and the output noise
@@ -71,6 +73,8 @@ class Parameters:
     tau2: float
     slew2: float
     window: float
+    retained1: float
+    retained2: float
     offset1: float
     threshold1: float
     hysteresis1: float
@@ -95,6 +99,9 @@ class Parameters:
         for name in ("tau1", "tau2", "noise_rms"):
             if getattr(self, name) < 0:
                 raise ValueError(f"parameter {name} must not be negative")
+        for name in ("retained1", "retained2"):
+            if not 0 <= getattr(self, name) <= 1:
+                raise ValueError(f"parameter {name} must lie between 0 and 1")
         for name in ("slew1", "slew2"):
             if not getattr(self, name) > 0:
                 raise ValueError(f"parameter {name} must be positive")
@@ -106,6 +113,7 @@ class Parameters:
         return cls(g1=loop.G1, a=loop.A, b=loop.B, c=(loop.C, loop.C, loop.C),
                    gain1_db=math.inf, gain2_db=math.inf,
                    tau1=0.0, slew1=math.inf, tau2=0.0, slew2=math.inf, window=57.8e-9,
+                   retained1=1.0, retained2=1.0,
                    offset1=0.0, threshold1=0.0, hysteresis1=0.0,
                    flash_thresholds=(-threshold, 0.0, threshold),
                    flash_hysteresis=(0.0, 0.0, 0.0), noise_rms=0.0)
@@ -201,8 +209,8 @@ def run(x, parameters, seed=1, noise=True, start=(0.0, 0.0)):
 
         target2 = p2 * v2 + a * v1 - b * big_y1 - dac2
         target1 = p1 * v1 + stage1 * (xn + p.offset1 + noise_samples[n] - big_y1)
-        v2 = target2 - settling_error(target2 - v2, p.tau2, p.slew2, p.window)
-        v1 = target1 - settling_error(target1 - v1, p.tau1, p.slew1, p.window)
+        v2 = target2 - p.retained2 * settling_error(target2 - v2, p.tau2, p.slew2, p.window)
+        v1 = target1 - p.retained1 * settling_error(target1 - v1, p.tau1, p.slew1, p.window)
     return y1, y2
 
 

@@ -67,7 +67,7 @@ def measure(noise=True):
     gain = blocks.gain_parameters(
         blocks.read_table(folder, "gain.txt", ["phi2", "v1", "err1", "v2", "err2"]), vdd, g1, a)
     settle = blocks.settle_parameters(
-        blocks.read_table(folder, "settle.txt", ["phi2", "phi2d", "v1", "v2"]), vdd)
+        blocks.read_table(folder, "settle.txt", ["phi2", "phi2d", "v1", "v2", "x1", "x2"]), vdd)
     thresholds, hysteresis = blocks.comparator_parameters(logs["comparator"])
 
     sampling = 2 * model.kt_over_c(caps["cs1"], temp)
@@ -87,7 +87,9 @@ def measure(noise=True):
         gain1_db=gain["gain1_db"], gain2_db=gain["gain2_db"],
         tau1=taus[0], slew1=settle["stage1"]["slew_v_per_s"] / vref,
         tau2=taus[1], slew2=settle["stage2"]["slew_v_per_s"] / vref,
-        window=window, offset1=gain["offset1_v"] / vref,
+        window=window,
+        retained1=settle["stage1"]["feedback"] * g1,
+        retained2=settle["stage2"]["feedback"] * (a + b + c), offset1=gain["offset1_v"] / vref,
         threshold1=thresholds[0] / vref, hysteresis1=hysteresis[0] / vref,
         flash_thresholds=tuple(t / vref for t in thresholds[1:]),
         flash_hysteresis=tuple(h / vref for h in hysteresis[1:]),
@@ -103,6 +105,7 @@ def measure(noise=True):
         "tau2_ns": 1e9 * parameters.tau2, "tau2_tail_ns": 1e9 * settle["stage2"]["tau_s"],
         "slew2_v_per_us": 1e-6 * settle["stage2"]["slew_v_per_s"],
         "window_ns": 1e9 * parameters.window,
+        "feedback1": settle["stage1"]["feedback"], "feedback2": settle["stage2"]["feedback"],
         "settling_error1_pct": 100 * settle["stage1"]["error"],
         "settling_error2_pct": 100 * settle["stage2"]["error"],
         "threshold1_mv": 1000 * thresholds[0], "hysteresis1_mv": 1000 * hysteresis[0],

@@ -67,6 +67,16 @@ def test_settling_error_linear_and_slewing():
     assert model.settling_error(0.5, 0.0, 1e7, 50e-9) == 0.0
 
 
+def test_retained_share_of_the_settling_error():
+    # a slewing stage 2 costs SNDR only by the share of its error that stays in the integrator
+    ideal = model.Parameters.ideal().__dict__
+    slow = model.Parameters(**{**ideal, "tau2": 20e-9, "slew2": 1e7})
+    half = model.Parameters(**{**ideal, "tau2": 20e-9, "slew2": 1e7, "retained2": 0.5})
+    gone = model.Parameters(**{**ideal, "tau2": 20e-9, "slew2": 1e7, "retained2": 0.0})
+    assert model.sndr_db(gone) == model.sndr_db(model.Parameters.ideal())
+    assert model.sndr_db(slow) < model.sndr_db(half) - 3
+
+
 def test_leak_of_finite_gain():
     pole, charge = model.integrator_terms(60, 0.25)
     assert 1 - pole == pytest.approx(0.25e-3, rel=0.01)
@@ -145,7 +155,8 @@ def settle_table(tau1, slew1, tau2):
     v1 = np.where(after < slewing, slew1 * after,
                   0.3 - slew1 * tau1 * np.exp(-(after - slewing) / tau1))
     v2 = -0.4 + 0.4 * (1 - np.exp(-after / tau2))
-    return {"time": time, "phi2": phi2, "phi2d": phi2d, "v1": v1, "v2": v2}
+    return {"time": time, "phi2": phi2, "phi2d": phi2d, "v1": v1, "v2": v2,
+            "x1": -0.61 * (0.3 - v1), "x2": 0.18 * (0.0 - v2)}
 
 
 def test_settle_run_reads_slew_and_time_constant():
@@ -156,6 +167,8 @@ def test_settle_run_reads_slew_and_time_constant():
     assert result["stage2"]["tau_s"] == pytest.approx(12e-9, rel=0.02)
     assert result["stage2"]["step_v"] == pytest.approx(0.4, rel=1e-2)
     assert result["window_s"] == pytest.approx(61.5e-9, abs=0.5e-9)
+    assert result["stage1"]["feedback"] == pytest.approx(0.61, rel=0.01)
+    assert result["stage2"]["feedback"] == pytest.approx(0.18, rel=0.01)
 
 
 def test_settle_run_without_a_step_fails():

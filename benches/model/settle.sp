@@ -73,14 +73,16 @@ cwqb q1b 0 5f
 .control
 set num_threads=1
 option klu
-save phi2 phi2d v1p v1n v2p v2n
+save phi2 phi2d v1p v1n v2p v2n xint1.sump xint1.sumn xint2.sump xint2.sumn
 tran 0.2n 630n
 let v1 = v(v1p) - v(v1n)
 let v2 = v(v2p) - v(v2n)
+let x1 = v(xint1.sumn) - v(xint1.sump)
+let x2 = v(xint2.sumn) - v(xint2.sump)
 let phi2 = v(phi2)
 let phi2d = v(phi2d)
 set wr_singlescale
 set wr_vecnames
-wrdata settle.txt phi2 phi2d v1 v2
+wrdata settle.txt phi2 phi2d v1 v2 x1 x2
 .endc
 .end
