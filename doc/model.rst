@@ -27,7 +27,13 @@ budget, 1 - p1 = g1 / A to first order.
 
 The settling errors s1 and s2 follow a slew limit SR and a time constant tau over the phi2
 window T. An output step s leaves s exp(-T / tau) while abs(s) <= SR tau. A larger step slews
-for abs(s) / SR - tau and then leaves sign(s) SR tau exp(-(T - t_slew) / tau).
+for abs(s) / SR - tau and then leaves sign(s) SR tau exp(-(T - t_slew) / tau). Only part of this
+output error stays in the integrator. When phi2 opens, the sampling capacitors leave with the
+charge of the summing-node error, beta times the output error, and in phi1 the amplifier settles
+out the rest. The state keeps beta G of the output error, where beta is the feedback factor of
+phi2: about 0.15 for stage 1 and 0.55 for stage 2. A linear settling error is then a small
+gain error of the integrator, which the cascade tolerates, while the slew limit of stage 2 makes
+it depend on the step and costs SNDR.
 
 The dynamic range is the power of a full-scale sine, 0.5 FS^2, over the in-band error power of
 a record at -60 dBFS, taken with the same window and bins as the SNDR. It is therefore the SNDR
@@ -61,12 +67,13 @@ failed run, a missing figure or an unread line ends the command with a non-zero 
      - gain deck
      - The method of the offset bench: the drift of V1 over the two hold clocks of each level
        divided by 2 g1, averaged over levels of both signs so that the leak cancels.
-   * - SR, tau, T
+   * - SR, tau, T, beta
      - settle deck
      - The method of the settle bench with phi2 held: the largest stage-1 step (X = +1 with
        Y1 = -1), in which stage 2 steps by about 0.4 V. SR is the mean slope between 20% and 60%
        of the step. tau is the value with which the settling form leaves the error that the run
-       shows at the end of a normal phi2 window.
+       shows at the end of a normal phi2 window. beta is the slope of the summing-node
+       difference against the output error on the settling tail.
    * - thresholds, hysteresis
      - comparator deck
      - The method of the comparator bench: a ramp of +-8 mV about each nominal threshold, up and
@@ -109,3 +116,80 @@ Benches
 
 The spectrum uses the periodic Hann window, the signal as its bin and one bin either side, DC
 as bins 0 and 1, and the band to 125 kHz (liamash/spectrum.py).
+
+Recorded runs
+-------------
+
+Each run below names its command and the revision of the model. The corner runs come from the
+command of ``make model-corners``, ``signoff sim signoff/liamash.toml model --corner
+tt,ss_cold,ff_hot``, on revision 591a73d. liamash_int1 is its extraction in every block run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - SNDR, -3 dBFS, 65536 clocks (sndr_db, dB)
+     - 69.58
+     - 69.17
+     - 69.18
+   * - dynamic range (dr_db, dB)
+     - 72.95
+     - 71.94
+     - 72.14
+   * - OTA1 and OTA2 DC gain (dB)
+     - 69.3, 70.0
+     - 65.8, 68.9
+     - 66.8, 68.4
+   * - stage-1 input offset, no mismatch (mV)
+     - +0.36
+     - -0.15
+     - +0.68
+   * - stage-1 output error at the end of phi2, largest step (%)
+     - -0.026
+     - -0.034
+     - -0.015
+   * - stage-2 output error at the end of phi2, 0.4 V step (%)
+     - 4.6
+     - 11.5
+     - 2.4
+   * - SR and tau of stage 1 (V/us, ns)
+     - 26.6, 7.1
+     - 20.3, 7.0
+     - 33.5, 6.8
+   * - SR and tau of stage 2 (V/us, ns)
+     - 13.3, 17.9
+     - 10.0, 24.7
+     - 16.1, 15.0
+   * - beta of stage 1 and stage 2
+     - 0.51, 0.16
+     - 0.51, 0.14
+     - 0.49, 0.15
+   * - flash thresholds (mV)
+     - -202.1, 0, 202.1
+     - -202.6, 0, 202.6
+     - -201.5, 0, 201.5
+   * - input noise: phi1 kT/C, phi2 .noise, total (uV rms)
+     - 182, 201, 271
+     - 151, 166, 224
+     - 213, 225, 310
+
+The comparator thresholds read 0 mV and the hysteresis -0.21 mV at every corner, within the
+quarter-millivolt resolution of the ramp. The ideal loop gives 69.66 dB on the same record, so
+the modelled errors cost at most 0.5 dB. The transistor sine records of 1024 clocks read 70.7,
+65.2 and 71.9 dB. At ss_cold the transistor record is limited by its third harmonic
+(-65.8 dBc), and the model has no distortion term, so the 4 dB between them is the distortion of
+the transistors. Without the retained share of the stage-2 settling error (the whole output
+error kept in the integrator) the model read 66.41 dB at ss_cold on revision 06c9c09, where the
+slew limit of stage 2 makes the error depend on the step.
+
+``make sndr-amplitude`` sweeps the input level on the parameters of these runs
+(doc/sndr_amplitude.png). The SNDR rises by 1 dB a dB from -80 dBFS and peaks at 71.7, 70.4 and
+71.9 dB at tt, ss_cold and ff_hot, between -2 and 0 dBFS. ``make model-spectrum`` draws the
+spectrum of 65536 clocks at the corner of lowest SNDR, ss_cold (doc/spectrum.png).
+
+.. image:: sndr_amplitude.png
+
+.. image:: spectrum.png

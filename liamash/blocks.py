@@ -1,5 +1,3 @@
-"""Block runs of the model: their decks, their simulation and what is read from them."""
-
 import math
 import os
 import re
