@@ -223,6 +223,19 @@ def test_gain_run_off_its_levels_fails():
         == pytest.approx(20 * math.log10(2000), abs=0.1)
 
 
+def test_gain_run_with_a_stage_2_drift():
+    # a stage-2 offset moves every level by the same amount a clock, which leaves the gain
+    table = gain_table(2000, 0.0)
+    clock = np.floor((table["time"] - 0.6e-9) / 125e-9)
+    table["v2"] = table["v2"] - 4e-3 * clock
+    table["err2"] = table["err2"] + 4e-3 * clock / 4000
+    assert blocks.gain_parameters(table, 1.8, 0.25, 2.0)["gain2_db"] \
+        == pytest.approx(20 * math.log10(4000), abs=0.1)
+    table["v2"][clock == 17] += 0.1
+    with pytest.raises(blocks.BlockError):
+        blocks.gain_parameters(table, 1.8, 0.25, 2.0)
+
+
 def test_missing_figure_fails():
     with pytest.raises(blocks.BlockError):
         blocks.figure("phi2_output_noise_v = 1e-4\n", "other")
