@@ -190,6 +190,66 @@ slew limit of stage 2 makes the error depend on the step.
 71.9 dB at tt, ss_cold and ff_hot, between -2 and 0 dBFS. ``make model-spectrum`` draws the
 spectrum of 65536 clocks at the corner of lowest SNDR, ss_cold (doc/spectrum.png).
 
+Agreement with the transistors
+------------------------------
+
+The agree runs below are ``signoff sim signoff/liamash.toml agree --corner CORNER --at
+vin_dc=VIN``. The transistor record is the whole core from balance, with liamash_int1 as its
+extraction. The recombined mean of a 256-clock record differs from the input by its telescoped
+end terms, at most 4/3 of FS/3 at each end, so two correct records of the same input can differ
+by a multiple of 0.13% FS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, vin_dc
+     - Revision
+     - Transistors (FS)
+     - Model (FS)
+     - error_pct
+     - Clocks with equal streams
+     - CPU (min)
+   * - tt, 0.24 V (0.4 FS)
+     - 515d855
+     - 0.401042
+     - 0.401042
+     - 0.00
+     - 64%
+     - 8.8
+   * - ss_cold, -0.48 V (-0.8 FS)
+     - 515d855
+     - -0.799479
+     - -0.799479
+     - 0.00
+     - 60%
+     - 8.7
+   * - ff_hot, 0.48 V (0.8 FS)
+     - 515d855
+     - 0.804688
+     - 0.802083
+     - 0.26
+     - 50%
+     - 8.1
+   * - tt, 0 V
+     - eedd936
+     - 0.000000
+     - 0.002604
+     - 0.26
+     - 43%
+     - 9.3
+   * - ff_hot, -0.24 V (-0.4 FS)
+     - eedd936
+     - -0.398438
+     - -0.395833
+     - 0.26
+     - 48%
+     - 9.2
+
+The runs of each revision ran side by side with two or three other simulations, and their
+transistor records took 351 to 388 s of the CPU time. A record with one other simulation beside
+it took 301 s at tt. The two runs of eedd936 predate the retained share of the settling error
+and were not repeated. The other ten points of the row are not run yet.
+
 .. image:: sndr_amplitude.png
 
 .. image:: spectrum.png
