@@ -250,6 +250,39 @@ transistor records took 351 to 388 s of the CPU time. A record with one other si
 it took 301 s at tt. The two runs of eedd936 predate the retained share of the settling error
 and were not repeated. The other ten points of the row are not run yet.
 
+Test codes over the mismatch samples
+------------------------------------
+
+``make code-mismatch`` runs the model bench at tt over the 30 fixed-seed mismatch samples
+(``signoff sim signoff/liamash.toml model --corner tt --samples 30 -j 3``, revision 515d855) and
+then forms both test codes of each sample in the model: 3Y summed over 256 clocks after 16
+flush clocks, from balance, at zero input and at +FS/4. It took 79 CPU minutes, 28 minutes on
+three workers. Every sample met the sndr row, from 68.55 to 69.84 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Model, 30 samples
+     - Transistors, samples 1 to 4
+   * - gain code
+     - 190 to 196 (-1.04% to +2.08%)
+     - 194, 194, 190, 190
+   * - zero code
+     - -4 to 4
+     - 0, 2, 0, -2
+   * - tester's gain
+     - 0.990 to 1.010
+     - 0.990 to 1.010
+   * - stage-1 offset
+     - -1.78 to +2.28 mV (samples 23 and 20)
+     - -1.55 to +2.29 mV (offset bench, samples 23 and 20)
+
+The model gives 194, 194, 192 and 192 and zero codes of 0, 2, 0 and 0 at samples 1 to 4. The
+most positive offset of the offset bench, at sample 20, gives the widest gain code, 196
+(+2.08%), against the specification's 4%. The codes step by 2, since the end terms of the sum
+move in units of 2 (FS/3)/256.
+
 .. image:: sndr_amplitude.png
 
 .. image:: spectrum.png
