@@ -230,6 +230,27 @@ by a multiple of 0.13% FS.
      - 0.26
      - 50%
      - 8.1
+   * - tt, -0.48 V (-0.8 FS)
+     - 8c24c7d
+     - -0.799479
+     - -0.799479
+     - 0.00
+     - 39%
+     - 8.3
+   * - ss_cold, 0.24 V (0.4 FS)
+     - 8c24c7d
+     - 0.401042
+     - 0.401042
+     - 0.00
+     - 63%
+     - 8.8
+   * - ff_hot, -0.48 V (-0.8 FS)
+     - 8c24c7d
+     - -0.799479
+     - -0.796875
+     - 0.26
+     - 37%
+     - 8.0
    * - tt, 0 V
      - eedd936
      - 0.000000
@@ -248,7 +269,9 @@ by a multiple of 0.13% FS.
 The runs of each revision ran side by side with two or three other simulations, and their
 transistor records took 351 to 388 s of the CPU time. A record with one other simulation beside
 it took 301 s at tt. The two runs of eedd936 predate the retained share of the settling error
-and were not repeated. The other ten points of the row are not run yet.
+and were not repeated. Revision 8c24c7d changes no code of the model. Seven points of the
+row are not run yet: tt at -0.24 and 0.48 V, ss_cold at -0.24, 0 and 0.48 V, and ff_hot at 0
+and 0.24 V.
 
 Test codes over the mismatch samples
 ------------------------------------
