@@ -251,6 +251,20 @@ by a multiple of 0.13% FS.
      - 0.26
      - 37%
      - 8.0
+   * - tt, 0.48 V (0.8 FS)
+     - fcff2b4
+     - 0.802083
+     - 0.802083
+     - 0.00
+     - 53%
+     - 7.5
+   * - ss_cold, 0 V
+     - fcff2b4
+     - -0.002604
+     - -0.002604
+     - 0.00
+     - 0%
+     - 7.4
    * - tt, 0 V
      - eedd936
      - 0.000000
@@ -269,9 +283,10 @@ by a multiple of 0.13% FS.
 The runs of each revision ran side by side with two or three other simulations, and their
 transistor records took 351 to 388 s of the CPU time. A record with one other simulation beside
 it took 301 s at tt. The two runs of eedd936 predate the retained share of the settling error
-and were not repeated. Revision 8c24c7d changes no code of the model. Seven points of the
-row are not run yet: tt at -0.24 and 0.48 V, ss_cold at -0.24, 0 and 0.48 V, and ff_hot at 0
-and 0.24 V.
+and were not repeated. Revisions 8c24c7d and fcff2b4 change no code of the model. At ss_cold
+and 0 V both loops settle into the same idle pattern a clock apart, so no clock has equal
+streams while the means agree. Five points of the row are not run yet: tt at -0.24 V, ss_cold
+at -0.24 and 0.48 V, and ff_hot at 0 and 0.24 V.
 
 Test codes over the mismatch samples
 ------------------------------------
