@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from liamash import loop
+from liamash import loop, model
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "liamash_logic.sv"
@@ -29,7 +29,7 @@ def cascade(x):
     The recombination takes any two streams and returns 3Y[n] for n from 1, so that its
     element j is 3Y[j + 1].
     """
-    y1, y2 = loop.run(x)
+    y1, y2 = model.run(x, model.Parameters.ideal(), noise=False)
     return y1, y2, loop.recombine
 
 
