@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import os
 
@@ -30,6 +31,15 @@ def test_missing_or_garbled_parameter_fails():
                         ("g1", 0.0), ("slew1", -1.0)):
         with pytest.raises(ValueError):
             model.Parameters(**{**good, name: value})
+
+
+def test_stage_2_element_error_is_first_order_shaped():
+    ideal = model.Parameters.ideal()
+    reference = model.sndr_db(ideal)
+    one_percent = dataclasses.replace(ideal, c=(0.505, 0.5, 0.495))
+    ten_percent = dataclasses.replace(ideal, c=(0.55, 0.5, 0.45))
+    assert model.sndr_db(one_percent) == pytest.approx(reference, abs=1.5)
+    assert model.sndr_db(ten_percent) < reference - 3
 
 
 def test_kt_over_c_of_the_sampling_capacitor():
