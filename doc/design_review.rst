@@ -30,7 +30,9 @@ test that covers it now, or the pending entry that will.
        gain is the difference of the two codes.
      - gain_check row at every corner; comparator bench prints hysteresis and offset; ``make
        code-extremes`` runs both codes and the stage-1 offset at the first mismatch samples
-       (doc/crossed_corners.rst); all 30 samples in the model (pending)
+       (doc/crossed_corners.rst); ``make code-mismatch`` forms both codes in the model at all 30
+       samples with each sample's parameters: gain codes 190 to 196, zero codes -4 to 4
+       (doc/model.rst)
    * - 3
      - About 1.3 s of CPU a whole-core clock puts CI over 30 minutes on 8 cores.
      - serious
@@ -62,7 +64,9 @@ test that covers it now, or the pending entry that will.
      - The stage-2 DAC mismatch term was understated about 40 times.
      - minor
      - Budget corrected to 1.6e-9 FS2 (82 dB alone).
-     - the model's DAC-error term (pending with the model)
+     - the model, which takes each stage-2 element from the netlist; tests/test_model.py shows
+       that 1% of element error stays within 1.5 dB of the ideal loop, as a first-order shaped
+       term of 82 dB alone must, while 10% costs more than 3 dB
    * - 8
      - In mode 10 Cs1 kicks the +FS/4 tap while the flash may still be resolving on its neighbours.
      - minor
@@ -149,7 +153,8 @@ test that covers it now, or the pending entry that will.
      - The supply current leaves out the test-mode logic and its output buffers.
      - minor
      - The logic's current from the flow's power report, given beside the analog current.
-     - the datasheet, with the logic flow (pending)
+     - the flow bench prints the logic's current from the flow's power report (about 30 uA at
+       1.8 V and 8 MHz), which doc/datasheet.rst gives beside the analog supply current
    * - 19
      - A +FS/4 or vcm gate sized to 2 kohm at ss_cold would carry about 0.41 pF of channel, and
        the half that each opening leaves on the plate is refilled from the tap every clock, which
@@ -207,7 +212,8 @@ test that covers it now, or the pending entry that will.
        56.2 dB, but the largest step now settles to 0.157% there against 0.1%
        (ota-well-pair.rst).
      - ota_dc_gain and the project row ota_dc_gain_ff_low_supply on the swing figure; the
-       project row settling_error_ff_low_supply (pending); the ota bench at the six crossed
+       project row settling_error_ff_low_supply (pending, with its three recorded attempts as
+       out_of_reach); the ota bench at the six crossed
        corners (``make crossed``); the two 1024-clock records rerun after the change, outside CI
        (``make swing-records``, doc/crossed_corners.rst)
    * - 24
@@ -221,4 +227,5 @@ test that covers it now, or the pending entry that will.
        input was sampled 0.57% FS low at ss_cold, and standard stage-2 gates returned up to 149 uA
        into vcm in overload at ff_hot. A standard well pair in the amplifier left its well
        floating at ss_cold. The departure is written down in the README.
-     - the README's section on departures from the specification; the datasheet (pending)
+     - the sections on departures from the specification in the README and in
+       doc/datasheet.rst

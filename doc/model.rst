@@ -285,8 +285,38 @@ transistor records took 351 to 388 s of the CPU time. A record with one other si
 it took 301 s at tt. The two runs of eedd936 predate the retained share of the settling error
 and were not repeated. Revisions 8c24c7d and fcff2b4 change no code of the model. At ss_cold
 and 0 V both loops settle into the same idle pattern a clock apart, so no clock has equal
-streams while the means agree. Five points of the row are not run yet: tt at -0.24 V, ss_cold
-at -0.24 and 0.48 V, and ff_hot at 0 and 0.24 V.
+streams while the means agree. The CI run of revision 940fa5c ran all 15 points of the row
+model_agreement:
+
+.. list-table::
+   :header-rows: 1
+
+   * - vin_dc (V)
+     - -0.48
+     - -0.24
+     - 0
+     - 0.24
+     - 0.48
+   * - tt, error_pct
+     - 0.00
+     - 0.26
+     - 0.00
+     - 0.00
+     - 0.00
+   * - ss_cold, error_pct
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.26
+   * - ff_hot, error_pct
+     - 0.26
+     - 0.00
+     - 0.26
+     - 0.26
+     - 0.26
+
+Every difference is zero or one step of 2 (FS/3)/256 of the recombined sum, 0.26% FS.
 
 Test codes over the mismatch samples
 ------------------------------------
