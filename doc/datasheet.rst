@@ -156,7 +156,7 @@ falling clock edge and drives y1_out and y2_out from it, so a receiver reads the
 rising edge. The stream delays in the table include the 400 ps that the d_cosim model of the
 logic adds, and the flow's timing below gives the delay of the placed and routed logic.
 
-.. list-table:: Stage bits and streams, whole core with its logic (timing bench, CI run of revision 940fa5c)
+.. list-table:: Stage bits and streams, whole core with its logic (timing bench, CI run of revision 0dabb01)
    :header-rows: 1
 
    * - Event
@@ -229,7 +229,7 @@ Specification
 -------------
 
 Every row of the specification and the project's own rows, with the figure at each corner from
-the CI run of revision 940fa5c (``make test``). The source says whether a figure comes from the
+the CI run of revision 0dabb01 (``make test``). The source says whether a figure comes from the
 model, from the schematic netlists of the leaf cells, or from the extraction of the drawn
 stage-1 integrator. A figure of the model takes its parameters from block runs at the same
 corner, with the integrator extracted.
@@ -412,7 +412,7 @@ Supply current and area
 -----------------------
 
 The supply current of the core is taken from a transient in normal operation with a small
-differential input, as the mean over 32 clocks (supply bench, CI run of revision 940fa5c). The
+differential input, as the mean over 32 clocks (supply bench, CI run of revision 0dabb01). The
 bench places the core's instances at the top level with an ammeter in the supply pin of each
 block, so the split below adds up to the total. The reference current flows from the external
 reference buffer and is not part of the supply current.
@@ -460,7 +460,7 @@ reference buffer and is not part of the supply current.
      - 8.6
      - 8.3
      - 9.0
-   * - vcm, into the pin
+   * - common mode, returned into the vcm source
      - 1.2
      - 1.2
      - 0.7

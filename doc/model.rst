@@ -86,6 +86,10 @@ failed run, a missing figure or an unread line ends the command with a non-zero 
        solved by Sparse. The charge that stays in the integrator when phi2 opens is the one
        that crossed Cs1, so this noise is already referred to the input.
 
+The model reads the MIM devices and not the wiring that the extraction adds beside them. On the
+extracted liamash_int1 that wiring puts 16 and 18 fF across the two Cs1 and 58 fF across each
+Ci1, which together move g1 up by 0.7% and 1.4% on the two sides.
+
 ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of
 the model is an estimate from .noise and kT/C, drawn as seeded Gaussian samples. Flicker noise
 and the noise of stage 2 and of the comparators are not modelled. At mismatch samples the
@@ -285,7 +289,7 @@ transistor records took 351 to 388 s of the CPU time. A record with one other si
 it took 301 s at tt. The two runs of eedd936 predate the retained share of the settling error
 and were not repeated. Revisions 8c24c7d and fcff2b4 change no code of the model. At ss_cold
 and 0 V both loops settle into the same idle pattern a clock apart, so no clock has equal
-streams while the means agree. The CI run of revision 940fa5c ran all 15 points of the row
+streams while the means agree. The CI run of revision 0dabb01 ran all 15 points of the row
 model_agreement:
 
 .. list-table::

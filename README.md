@@ -32,16 +32,16 @@ Y = z^-1 Y1 + (1 - z^-1) Y2, which cancels the stage-1 error and leaves the flas
 
 ## Results
 
-Every figure below comes from the spec check of the CI run of revision 940fa5c (`make test`,
-which runs `signoff run` on signoff/liamash.toml and signoff/liamash_int1.toml), unless the row
-names another run. That run failed on the planted bias fault, whose patch no longer applied to
-the redrawn schematic, and is being repeated with the patch mended. The one open row of liamash is the project row settling_error_ff_low_supply, which
-misses its bound after three recorded attempts (signoff/pending). In every bench that holds it,
-liamash_int1 is simulated from its extraction (capacitance only). The other blocks are
-schematic netlists with junction areas and estimated wire loads, so signoff prints "met on the
-schematic". The model takes its parameters from block runs at the same corner, with
-liamash_int1 extracted. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high)
-and ff_hot (1.98 V, 85 C, passives low).
+Every figure below comes from the CI run of revision 0dabb01 (`make test`, which runs `signoff run`
+on signoff/liamash.toml and signoff/liamash_int1.toml), unless the row names another run. That run
+ended green, with SIGNOFF OPEN for liamash and SIGNOFF PASS for liamash_int1, and the run of
+940fa5c before it gave the same figures. The one open row of liamash is the project row
+settling_error_ff_low_supply, which misses its bound after three recorded attempts
+(signoff/pending). In every bench that holds it, liamash_int1 is simulated from its extraction
+(capacitance only). The other blocks are schematic netlists with junction areas and estimated wire
+loads, so signoff prints "met on the schematic". The model takes its parameters from block runs at
+the same corner, with liamash_int1 extracted. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V,
+-40 C, passives high) and ff_hot (1.98 V, 85 C, passives low).
 
 | row or figure | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
@@ -149,17 +149,18 @@ With `set xtrtol=7` in the decks with the logic and `option klu` in the whole-co
 whole-core clock costs about the same with the logic as without it (doc/notes/sim-settings.rst).
 The sample bench is the exception: with KLU it took 17 times the Newton iterations of Sparse 1.3
 at ff_hot, so it solves with Sparse (doc/notes/sample-bench-cost.rst).
-The whole `bash .ci/run` on a clean clone of revision 940fa5c, with an empty HOME and nothing
-else on the 8-core machine, gave the figures above in 2725 s but failed, because the patch of
-the planted bias fault no longer applied to the redrawn schematic of liamash_bias. The
-agreement adds 15 records of 272 clocks, 4,080 whole-core clocks: each agree run took 6.9 to
-8.3 minutes there, of which the transistor record took 296 to 357 s (about 1.2 s a clock), 119
-CPU minutes in all. The three 1050-clock sine records with the logic took 22.5 to 24.3 minutes
-each and were the longest jobs, the testmode records 6.9 to 8.7 minutes, the model bench about
-2 minutes a corner and the logic's flow 2.2 minutes. The spec check of liamash ran 41 minutes
-on 8 workers, about 320 CPU minutes. The earlier runs without the model, on 1a4df89 and
-55f80dc, took 1484 s and 1544 s. The runs of revision c1f0e83 took 2.4 to 2.6 s a sine clock and
-the whole run 3866 s, on the same kind of machine but not the same machine.
+The last whole `bash .ci/run`, on a clean clone of revision 0dabb01 with an empty HOME and nothing
+else on the 8-core machine, took 3244 s (54 min) and passed with the figures above. Its spec check
+of liamash ran 2817 s on 8 workers, its faults check 318 s, and the configuration of liamash_int1
+about 2 minutes. The agreement adds 15 records of 272 clocks, 4,080 whole-core clocks: each agree
+run took 7.5 to 10.5 minutes, of which the transistor record took 333 to 464 s (1.2 to 1.7 s a
+clock), 134 CPU minutes in all. The three 1050-clock sine records with the logic took 25.5 to 26.0
+minutes each and were the longest jobs, the testmode records 6.8 to 7.1 minutes, the model bench
+2.5 to 2.9 minutes a corner and the logic's flow 2.5 minutes. The run before it, on 940fa5c, gave
+the same figures in 2725 s but failed, because the patch of the planted bias fault no longer
+applied to the redrawn schematic of liamash_bias. The earlier runs without the model, on 1a4df89
+and 55f80dc, took 1484 s and 1544 s. The runs of revision c1f0e83 took 2.4 to 2.6 s a sine clock
+and the whole run 3866 s, on the same kind of machine but not the same machine.
 
 ## Blocks
 
