@@ -158,9 +158,10 @@ clock), 134 CPU minutes in all. The three 1050-clock sine records with the logic
 minutes each and were the longest jobs, the testmode records 6.8 to 7.1 minutes, the model bench
 2.5 to 2.9 minutes a corner and the logic's flow 2.5 minutes. The run before it, on 940fa5c, gave
 the same figures in 2725 s but failed, because the patch of the planted bias fault no longer
-applied to the redrawn schematic of liamash_bias. The earlier runs without the model, on 1a4df89
-and 55f80dc, took 1484 s and 1544 s. The runs of revision c1f0e83 took 2.4 to 2.6 s a sine clock
-and the whole run 3866 s, on the same kind of machine but not the same machine.
+applied to the redrawn schematic of liamash_bias. The specification's aim of 30 minutes for CI is
+missed, and ci_job_time stands in signoff/pending with this figure. The earlier runs without the
+model, on 1a4df89 and 55f80dc, took 1484 s and 1544 s. The runs of revision c1f0e83 took 2.4 to 2.6
+s a sine clock and the whole run 3866 s, on the same kind of machine but not the same machine.
 
 ## Blocks
 
