@@ -9,7 +9,7 @@ liamash settle: stage-1 integrator, largest step, end of phi2 against a held phi
 .include "$ROOT/build/xschem/liamash_clockgen.spice"
 .include "$ROOT/build/xschem/liamash_bias.spice"
 
-.param period=125n steps=2
+.param period=125n steps=12
 
 * Stage 1 as it sits in the core: bias, clock generator, the stage-1
 * comparator, stage 2 on v1 and the flash comparators on clkc, references
@@ -65,7 +65,10 @@ vinp inp_src 0 {vcm + 0.3}
 vinn inn_src 0 {vcm - 0.3}
 
 * y1 = 1 (no net charge) for the first clocks, then y1 = 0 for the step,
-* changing 5 ns after the clock rises as the comparator latch would
+* changing 5 ns after the clock rises as the comparator latch would. The
+* common-mode loops and the cascode bias leave the state forced by .ic over
+* the first clocks, and the held copy would drift with them, so the step
+* comes only after twelve clocks.
 vy1 y1_src 0 pwl(0 {vdd} {steps * period + 5n} {vdd} {steps * period + 5.2n} 0)
 vy1b y1b_src 0 pwl(0 0 {steps * period + 5n} 0 {steps * period + 5.2n} {vdd})
 ry1a y1_src y1_a 1k
@@ -75,14 +78,10 @@ ry1bb y1b_src y1b_b 1k
 
 * Both clocks run at 8 MHz up to the step. Copy a then stays in phi1 and
 * copy b keeps phi2 for 250 ns more.
-vclka clka_src 0 pwl(0 {vdd}
-+ {0.5 * period} {vdd} {0.5 * period + 200p} 0 {period} 0 {period + 200p} {vdd}
-+ {1.5 * period} {vdd} {1.5 * period + 200p} 0 {2 * period} 0 {2 * period + 200p} {vdd}
-+ {2.5 * period} {vdd} {2.5 * period + 200p} 0 {3 * period} 0 {3 * period + 200p} {vdd})
-vclkb clkb_src 0 pwl(0 {vdd}
-+ {0.5 * period} {vdd} {0.5 * period + 200p} 0 {period} 0 {period + 200p} {vdd}
-+ {1.5 * period} {vdd} {1.5 * period + 200p} 0 {2 * period} 0 {2 * period + 200p} {vdd}
-+ {2.5 * period} {vdd} {2.5 * period + 200p} 0)
+vclka clka_src 0 pulse({vdd} 0 {0.5 * period} 200p 200p {0.5 * period - 200p} {period} {steps + 1})
+* copy b: the same first clocks on a level that falls at the step and stays low
+vclkb clkb_src clkb_hold pulse(0 {-vdd} {0.5 * period} 200p 200p {0.5 * period - 200p} {period} {steps})
+vhold clkb_hold 0 pwl(0 {vdd} {(steps + 0.5) * period} {vdd} {(steps + 0.5) * period + 200p} 0)
 rclka clka_src clka 1k
 rclkb clkb_src clkb 1k
 
@@ -97,33 +96,41 @@ xb vdd 0 clkb inp_src inn_src refp_src refn_src vcm_src y1_b y1b_b v1pb v1nb set
 + v(xa.xint2.sump)=0.9 v(xa.xint2.sumn)=0.9 v(xb.xint2.sump)=0.9 v(xb.xint2.sumn)=0.9
 + v(xa.xint2.xota.vctrl)=0.95 v(xb.xint2.xota.vctrl)=0.95
 
+.tran 0.5n {(steps + 3) * period + 5n}
+
 .control
 set num_threads=1
-save vdd v1pa v1na v1pb v1nb xa.phi2 xa.phi2d
-tran 0.5n 630n
+save vdd v1pa v1na v1pb v1nb xa.phi2 xa.phi2d clka_src clkb_src
+run
 let vh = v(vdd)[0] / 2
 let va = v(v1pa) - v(v1na)
 let vb = v(v1pb) - v(v1nb)
 
-* step clock: phi2d rises after 312.5 ns, phi2 falls after 375 ns
+* step clock: the last fall of clock b, then phi2d rises and phi2 falls
+let clock_fall = -1
+let clock_rise = -1
 let phi2d_rise = -1
 let phi2_fall = -1
 let v_start = -1
 let v_end = -1
 let v_held = -1
-meas tran phi2d_rise when v(xa.phi2d)=$&vh rise=1 td=312n
-meas tran phi2_fall when v(xa.phi2)=$&vh fall=1 td=374n
+meas tran clock_fall when v(clkb_src)=$&vh fall=last
+meas tran clock_rise when v(clka_src)=$&vh rise=last
+meas tran phi2d_rise when v(xa.phi2d)=$&vh rise=1 td=$&clock_fall
+meas tran phi2_fall when v(xa.phi2)=$&vh fall=1 td=$&phi2d_rise
 
 * read 0.5 ns ahead of the falling gate, whose edge couples into v1
+let t_start = clock_fall - 0.5n
 let t_read = phi2_fall - 0.5n
-meas tran v_start find va at=312n
+let t_held = time[length(time) - 1] - 10n
+meas tran v_start find va at=$&t_start
 meas tran v_end find va at=$&t_read
-meas tran v_held find vb at=620n
+meas tran v_held find vb at=$&t_held
 
 let step = v_held - v_start
 let error = 100 * abs(v_end - v_held) / abs(step)
 let window = 1e9 * (phi2_fall - phi2d_rise)
-if phi2d_rise < 312n or phi2_fall < 374n or phi2_fall > 385n or abs(step) < 0.2
+if clock_fall < 0 or phi2d_rise < clock_fall or phi2_fall < clock_rise - 1n or phi2_fall > clock_rise + 10n or abs(step) < 0.2
   echo "error: the step or its phase edges were not found"
 else
   echo "error_pct = $&error"
