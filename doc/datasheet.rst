@@ -229,7 +229,8 @@ Specification
 -------------
 
 Every row of the specification and the project's own rows, with the figure at each corner from
-the CI run of revision 0dabb01 (``make test``). The source says whether a figure comes from the
+the CI run of revision 0dabb01 (``make test``). The settling rows come from the settle runs of
+revision 2847697, whose bench takes the step after twelve clocks. The source says whether a figure comes from the
 model, from the schematic netlists of the leaf cells, or from the extraction of the drawn
 stage-1 integrator. A figure of the model takes its parameters from block runs at the same
 corner, with the integrator extracted.
@@ -281,10 +282,10 @@ corner, with the integrator extracted.
      - extracted
    * - stage-1 settling error, largest step (settling_error)
      - <= 0.1%
-     - 0.0257
-     - 0.0275
-     - 0.0145
-     - extracted
+     - 0.0246
+     - 0.0323
+     - 0.0049
+     - extracted, settle runs of 2847697
    * - supply current, 1.8 V, 27 C, reference excluded (supply_current)
      - <= 280 uA
      - 259.6
@@ -351,12 +352,12 @@ corner, with the integrator extracted.
      - 
      - 56.2
      - extracted
-   * - settling error at ff_hot with 1.62 V (project row, open)
+   * - settling error at ff_hot with 1.62 V (project row)
      - <= 0.1%
      - 
      - 
-     - 0.157, missed
-     - extracted
+     - 0.0075
+     - extracted, settle runs of 2847697
    * - sampled input error, +FS/4 and pin levels (project row)
      - <= 0.5% FS
      - 0.232

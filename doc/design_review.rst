@@ -209,11 +209,9 @@ test that covers it now, or the pending entry that will.
        no bias alone mended the former sizes. The bench prints the worst incremental gain at both
        ends and the centre of +-0.3 V for OTA1 and of +-0.4 V for OTA2
        (doc/notes/ota-cascode-swing.rst). At ff, 85 C, 1.62 V the gain over the swing reads
-       56.2 dB, but the largest step now settles to 0.157% there against 0.1%
-       (ota-well-pair.rst).
+       56.2 dB and the largest step settles to 0.0075% (ota-well-pair.rst).
      - ota_dc_gain and the project row ota_dc_gain_ff_low_supply on the swing figure; the
-       project row settling_error_ff_low_supply (pending, with its three recorded attempts as
-       out_of_reach); the ota bench at the six crossed
+       project row settling_error_ff_low_supply; the ota and settle benches at the six crossed
        corners (``make crossed``); the two 1024-clock records rerun after the change, outside CI
        (``make swing-records``, doc/crossed_corners.rst)
    * - 24

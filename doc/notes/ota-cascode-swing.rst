@@ -182,6 +182,6 @@ in the note on amplifier gain at ff, 85 C and 1.62 V. The whole core draws 259.6
 (CI run of revision 55f80dc), against 264.7 uA before.
 
 The integrator sign-off (``signoff run signoff/liamash_int1.toml``) passes DRC, LVS and
-extraction, and its settling error on the extraction is at most 0.028% at the locked corners
-against 0.1%. At ff, 85 C, 1.62 V it reads 0.157% (see the note on the amplifier well at the
-crossed corners).
+extraction. Its settling error on the extraction is at most 0.032% at the locked corners and
+0.0075% at ff, 85 C, 1.62 V, against 0.1% (settle runs of revision 2847697, whose bench takes the
+step after twelve clocks, see the note on the amplifier well at the crossed corners).

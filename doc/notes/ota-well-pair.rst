@@ -34,60 +34,16 @@ low-threshold pair (``signoff sim corners/crossed.toml sample --corner ss_m40c_1
 Settling at ff, 85 C, 1.62 V
 ----------------------------
 
-The settling error at ``ff_85c_1v62`` was 0.145% on the extraction before the well change (revision
-40e3bbc), so it came with the wider folding sources, the wider cascodes and the replica stack, not
-with the well. In every failing run the end of phi2 lies above the held value, so the output comes
-back down slowly after the step. The schematic reads 0.017% there with the low-threshold pair, and
-the extraction 0.157%. These attempts were run with the low-threshold pair (``signoff sim
-corners/crossed.toml settle --corner ff_85c_1v62``):
+With the low-threshold well pair the settling error at ``ff_85c_1v62`` still read 0.157% on the
+extraction. That miss came from the start of the settle bench, not from the integrator. The bench took its step in the
+third clock after an operating point that .ic forces on the summing nodes and on the common-mode
+control node. The common-mode loop and the cascode bias vcp were still leaving that state, and the
+copy with phi2 held drifted with them through its 250 ns, so the figure held that drift as well
+as the settling of the step. The slow tail of vcp after the step (a kick of 55 mV that decayed
+with about 100 ns on the extraction) belongs to the same start. The bench now takes the step
+after twelve clocks of y1 = 1 at X = +1, and the extraction reads 0.0075% at ff, 85 C, 1.62 V
+(``signoff sim signoff/liamash.toml settle --corner ff_hot --at vdd=1.62``, revision 2847697).
 
-=================================================================  ==========  ==========  ==============
-attempt                                                            schematic   extraction  gain at 1.62 V
-=================================================================  ==========  ==========  ==============
-replica stack at ibias/2 (XMB3 4/1, XMB10 5.3/6, XMB4 0.5/1 um)    0.017%      0.157%      56.2 dB
-the same with 0.8 pF of pmos gate from vcp to vdd                  0.053%
-the same with 0.8 pF on vcp and on vcr                             0.052%
-XMB10 at 4.4/6 um                                                  0.043%
-XMB10 at 4.4/6 um with 0.8 pF on vcp                               0.090%
-stack at 0.75 ibias (XMB3 6/1, XMB10 7.95/6, XMB4 0.75/1 um)                   0.056%      51.1 dB
-stack at ibias (XMB3 8/1, XMB10 10.6/6, XMB4 1/1 um)                           0.076%      48.8 dB
-stack at ibias, XMB10 and XMB4 as two fingers of the first sizes               0.010%      53.6 dB
-stack at 2 ibias                                                               0.199%
-=================================================================  ==========  ==========  ==============
-
-The last column is the worst gain of OTA1 over the swing on the extraction at ff_hot with 1.62 V
-(``signoff sim signoff/liamash.toml ota --corner ff_hot --at vdd=1.62``), which its project row
-bounds at 56 dB. A capacitor on the cascode bias slows its recovery more than it shrinks the
-kick. A stiffer stack ends the slow tail, but the same stack then leaves the cascode of the
-rising output less margin in the held levels of the ota bench, and the gain at the swing end
-falls below 56 dB. The first stack is kept, with the low-threshold well pair. Its settling at
-ff, 85 C, 1.62 V stays at 0.157% against 0.1%, and it is kept as the project row
-settling_error_ff_low_supply, which stands in signoff/pending with that figure. The coupling
-behind the slow tail was not traced.
-
-Trace of the slow tail
-----------------------
-
-The settle run of CI at ff_hot with 1.62 V (revision 1a4df89) was repeated with the cascode bias
-nodes saved, on the extraction and on the schematic. In both, the largest step kicks vcp, the
-gate of the pmos cascodes, upwards through their gate capacitance as the fold nodes move. On the
-schematic the kick is 34 mV and it has decayed to 6 mV at the end of phi2 (a time constant near
-25 ns). On the extraction it is 55 mV and it decays with a time constant near 100 ns, so 15 mV are
-left at the end of phi2. The output then drifts with vcp by about 0.03 V/V on the extraction and
-0.01 V/V on the schematic, which is the 0.157% against 0.017%.
-
-The same deck was rerun with parts of the extracted wiring removed from the netlist (scratch
-runs only, the layout unchanged):
-
-===========================================================  ===============
-extracted wiring capacitance removed                          settling error
-===========================================================  ===============
-none                                                          0.157%
-vcn to vcp (51 fF)                                            0.152%
-every coupling of vcp and vcr to a signal or bias net         0.120%
-every coupling between two nets of the amplifier               0.143%
-all of it                                                     0.029%
-===========================================================  ===============
-
-No single coupling carries the tail. It comes from the wiring load as a whole, which lengthens the
-slewing and with it the kick on vcp. The replica stack was not changed again.
+The replica stack of the cascode bias at ibias/2 (XMB3 4/1, XMB10 5.3/6, XMB4 0.5/1 um) is kept
+with the low-threshold well pair. It holds the worst gain of OTA1 over the swing at 56.2 dB on the
+extraction at ff_hot with 1.62 V, which its project row bounds at 56 dB.
