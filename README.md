@@ -32,16 +32,15 @@ Y = z^-1 Y1 + (1 - z^-1) Y2, which cancels the stage-1 error and leaves the flas
 
 ## Results
 
-Every figure below comes from the CI run of revision 0dabb01 (`make test`, which runs `signoff run`
+Every figure below comes from the CI run of revision f02e7eb (`make test`, which runs `signoff run`
 on signoff/liamash.toml and signoff/liamash_int1.toml), unless the row names another run. That run
-ended green, with SIGNOFF OPEN for liamash and SIGNOFF PASS for liamash_int1, and the run of
-940fa5c before it gave the same figures. The two settling rows come from the settle runs of
-revision 2847697, whose bench takes the step after twelve clocks. In every bench that holds it,
-liamash_int1 is simulated from its extraction (capacitance only). The other blocks are schematic
-netlists with junction areas and estimated wire loads, so signoff prints "met on the schematic".
-The model takes its parameters from block runs at the same corner, with liamash_int1 extracted. The
-corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 85 C,
-passives low).
+ended green, with SIGNOFF PASS for liamash and for liamash_int1. Its figures are those of the run
+of 0dabb01 but for the two settling rows, whose bench now takes the step after twelve clocks. In
+every bench that holds it, liamash_int1 is simulated from its extraction (capacitance only). The
+other blocks are schematic netlists with junction areas and estimated wire loads, so signoff prints
+"met on the schematic". The model takes its parameters from block runs at the same corner, with
+liamash_int1 extracted. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high)
+and ff_hot (1.98 V, 85 C, passives low).
 
 | row or figure | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
@@ -53,8 +52,8 @@ passives low).
 | gain-check code, error against 192 (gain_check) | +-4% | 192, 0% | 190, -1.04% | 190, -1.04% | extracted int1 |
 | stage-1 OTA DC gain, worst incremental gain at both ends and the centre of +-0.3 V (ota_dc_gain) | >= 56 dB | 69.3 | 65.8 | 66.8 | extracted int1 |
 | the same at ff_hot with 1.62 V (ota_dc_gain_ff_low_supply, project row) | >= 56 dB | | | 56.2 | extracted int1 |
-| stage-1 settling error, largest step (settling_error) | <= 0.1% | 0.0246 | 0.0323 | 0.0049 | extracted int1, settle runs of 2847697 |
-| the same at ff_hot with 1.62 V (settling_error_ff_low_supply, project row) | <= 0.1% | | | 0.0075 | extracted int1, settle runs of 2847697 |
+| stage-1 settling error, largest step (settling_error) | <= 0.1% | 0.0246 | 0.0323 | 0.0049 | extracted int1 |
+| the same at ff_hot with 1.62 V (settling_error_ff_low_supply, project row) | <= 0.1% | | | 0.0075 | extracted int1 |
 | supply current, reference excluded (supply_current) | <= 280 uA | 259.6 | | | extracted int1 |
 | the same at every corner, the sum of the blocks' supply pins (supply_current_corners, project stretch row) | | 259.6 | 178.1 | 358.6 | extracted int1 |
 | stage-1 input offset, 30 fixed-seed samples (offset) | +-5 mV | -1.55 to +2.29 mV | | | extracted int1 |
@@ -149,19 +148,17 @@ With `set xtrtol=7` in the decks with the logic and `option klu` in the whole-co
 whole-core clock costs about the same with the logic as without it (doc/notes/sim-settings.rst).
 The sample bench is the exception: with KLU it took 17 times the Newton iterations of Sparse 1.3
 at ff_hot, so it solves with Sparse (doc/notes/sample-bench-cost.rst).
-The last whole `bash .ci/run`, on a clean clone of revision 0dabb01 with an empty HOME and nothing
-else on the 8-core machine, took 3244 s (54 min) and passed with the figures above. Its spec check
-of liamash ran 2817 s on 8 workers, its faults check 318 s, and the configuration of liamash_int1
-about 2 minutes. The agreement adds 15 records of 272 clocks, 4,080 whole-core clocks: each agree
-run took 7.5 to 10.5 minutes, of which the transistor record took 333 to 464 s (1.2 to 1.7 s a
-clock), 134 CPU minutes in all. The three 1050-clock sine records with the logic took 25.5 to 26.0
-minutes each and were the longest jobs, the testmode records 6.8 to 7.1 minutes, the model bench
-2.5 to 2.9 minutes a corner and the logic's flow 2.5 minutes. The run before it, on 940fa5c, gave
-the same figures in 2725 s but failed, because the patch of the planted bias fault no longer
-applied to the redrawn schematic of liamash_bias. The specification's aim of 30 minutes for CI is
-missed, and ci_job_time stands in signoff/pending with this figure. The earlier runs without the
-model, on 1a4df89 and 55f80dc, took 1484 s and 1544 s. The runs of revision c1f0e83 took 2.4 to 2.6
-s a sine clock and the whole run 3866 s, on the same kind of machine but not the same machine.
+The last whole `bash .ci/run`, on a clean clone of revision f02e7eb with an empty HOME and nothing
+else on the 8-core machine, took 2572 s (43 min) and passed with the figures above. Its spec check
+of liamash ran 2162 s on 8 workers, its faults check 244 s, and the configuration of liamash_int1
+about 3 minutes. The agreement adds 15 records of 272 clocks, 4,080 whole-core clocks: each agree
+run took 6.1 to 7.2 minutes, of which the transistor record took 256 to 303 s (0.9 to 1.1 s a
+clock), 99 CPU minutes in all. The three 1050-clock sine records with the logic took 18.2 to 19.1
+minutes each and were the longest jobs, the testmode records 5.6 to 5.7 minutes, the model bench
+1.8 to 1.9 minutes a corner, the settle runs 1.8 to 2.3 minutes and the logic's flow 2.2 minutes.
+The specification's aim of 30 minutes for CI is missed, and ci_job_time stands in signoff/pending
+with this figure. The run of 0dabb01, whose settle bench took its step after two clocks, took
+3244 s. The earlier runs without the model, on 1a4df89 and 55f80dc, took 1484 s and 1544 s.
 
 ## Blocks
 
