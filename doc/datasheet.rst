@@ -228,12 +228,12 @@ The difference of the two codes removes the offset and doubles the end terms.
 Specification
 -------------
 
-Every row of the specification and the project's own rows, with the figure at each corner from
-the CI run of revision 0dabb01 (``make test``). The settling rows come from the settle runs of
-revision 2847697, whose bench takes the step after twelve clocks. The source says whether a figure comes from the
-model, from the schematic netlists of the leaf cells, or from the extraction of the drawn
-stage-1 integrator. A figure of the model takes its parameters from block runs at the same
-corner, with the integrator extracted.
+Every row of the specification and the project's own rows, with the figure at each corner from the
+CI run of revision 0dabb01 (``make test``). The settling rows come from the settle runs of revision
+2847697, whose bench takes the step after twelve clocks. The source says whether a figure comes
+from the model, from the schematic netlists of the leaf cells, or from the extraction of the drawn
+stage-1 integrator. A figure of the model takes its parameters from block runs at the same corner,
+with the integrator extracted.
 
 .. list-table::
    :header-rows: 1

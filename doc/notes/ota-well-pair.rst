@@ -35,14 +35,19 @@ Settling at ff, 85 C, 1.62 V
 ----------------------------
 
 With the low-threshold well pair the settling error at ``ff_85c_1v62`` still read 0.157% on the
-extraction. That miss came from the start of the settle bench, not from the integrator. The bench took its step in the
-third clock after an operating point that .ic forces on the summing nodes and on the common-mode
-control node. The common-mode loop and the cascode bias vcp were still leaving that state, and the
-copy with phi2 held drifted with them through its 250 ns, so the figure held that drift as well
-as the settling of the step. The slow tail of vcp after the step (a kick of 55 mV that decayed
-with about 100 ns on the extraction) belongs to the same start. The bench now takes the step
-after twelve clocks of y1 = 1 at X = +1, and the extraction reads 0.0075% at ff, 85 C, 1.62 V
+extraction. That miss came from the start of the settle bench, not from the integrator. The bench
+took its step in the third clock after an operating point that .ic forces on the summing nodes and
+on the common-mode control node. The common-mode loop and the cascode bias vcp were still leaving
+that state (the output common mode stood 127 mV above vcm at the end of that phi1, against 28 mV
+after twelve clocks), and the copy with phi2 held drifted with them through its 250 ns, so the
+figure held that drift as well as the settling of the step. The bench now takes the step after
+twelve clocks of y1 = 1 at X = +1, and the extraction reads 0.0075% at ff, 85 C, 1.62 V
 (``signoff sim signoff/liamash.toml settle --corner ff_hot --at vdd=1.62``, revision 2847697).
+
+The step still kicks vcp by 49 mV, and 8 mV of the kick is left at the end of phi2, but the held
+output now moves by 0.04 mV at most while vcp recovers, about 0.005 V/V against the 0.03 V/V that
+a trace of the bench with its step after two clocks found. These figures come from the settle run
+of the CI run of f02e7eb, rerun at ff_hot with 1.62 V with vcp, the phases and the outputs saved.
 
 The replica stack of the cascode bias at ibias/2 (XMB3 4/1, XMB10 5.3/6, XMB4 0.5/1 um) is kept
 with the low-threshold well pair. It holds the worst gain of OTA1 over the swing at 56.2 dB on the
